@@ -1,0 +1,43 @@
+# balpix
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup run test pytest signoff clean
+
+all: logic
+
+include logic.mk
+
+# Python environment with the package and its tests
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# One whole-pixel conversion at typical, codes against the formula
+run: setup logic
+	signoff sim signoff/balpix.toml conversion --corner tt
+
+pytest: setup logic
+	$(PYTHON) -m pytest -q
+
+# Every configuration, whole, after the unit tests
+signoff: setup logic
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+# balpix measurements
+
+from balpix.errors import MeasurementError
+
+__all__ = ["MeasurementError"]

@@ -1,0 +1,78 @@
+# Bench decks for the command benches
+
+from pathlib import Path
+
+import numpy as np
+
+from balpix.bench import run_ngspice
+from balpix.measure import trip_point
+from balpix.spicedata import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_PERIOD = 100e-9
+RESET_LENGTH = 200e-9
+
+REFERENCE = """\
+* bench reference from its own supply, an NMOS mirror with real compliance
+vbench vb 0 {vdd}
+iin vb rd 0.5u
+xr1 rd rd 0 0 sg13_hv_nmos w=4u l=10u
+xr2 iref rd 0 0 sg13_hv_nmos w=4u l=10u
+"""
+
+
+def trim_bits(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside 0 to 31")
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def trip_deck(header, netlist, vdd, codes, prefix):
+    """DC sweeps of the comparator with its bias and latch, rst high, one per trim code."""
+    runs = []
+    for index, code in enumerate(codes):
+        bits = "\n".join(f"alterparam t{bit}={value}"
+                         for bit, value in zip((4, 3, 2, 1, 0), trim_bits(code)))
+        runs.append(f"""\
+{bits}
+reset
+dc vin 0.3 1.5 1m
+meas dc coarse find v(vin) when v(out)={vdd / 2} cross=1
+let lo = coarse - 0.002
+let hi = coarse + 0.002
+dc vin $&lo $&hi 20u
+wrdata {prefix}_{index}.txt v(out) v(done)
+""")
+    sources = "\n".join(f"vt{bit} s{bit} 0 {{t{bit}*{vdd}}}\nrt{bit} s{bit} trim{bit} 1k"
+                        for bit in (4, 3, 2, 1, 0))
+    return f"""* trip point sweeps
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/pixel.sp
+.param t4=0 t3=0 t2=0 t1=0 t0=0
+.options method=gear reltol=1e-4
+vdd vdda 0 {vdd}
+{REFERENCE.format(vdd=vdd)}
+vin vsrc 0 0.8
+rin vsrc vin 1k
+vrst rsrc 0 {vdd}
+rrst rsrc rst 1k
+{sources}
+xcore vin x1 vbp vcp out pdn done iref trim4 trim3 trim2 trim1 trim0 rst vdda 0 comparator_core
+.control
+set wr_singlescale
+{''.join(runs)}.endc
+.end
+"""
+
+
+def trip_points(folder, name, header, netlist, vdd, codes):
+    """Trip point (V) of each trim code: vin where out crosses vdda/2."""
+    run_ngspice(folder, name, trip_deck(header, netlist, vdd, codes, name))
+    trips = []
+    for index, code in enumerate(codes):
+        sweep = read_wrdata(Path(folder) / f"{name}_{index}.txt", ["out", "done"])
+        if np.max(sweep["done"]) > vdd / 2:
+            raise ValueError(f"latch set during the sweep of code {code}")
+        trips.append(trip_point(sweep["x"], sweep["out"], vdd, direction="rising"))
+    return trips

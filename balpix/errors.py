@@ -1,0 +1,5 @@
+# Measurement errors
+
+
+class MeasurementError(ValueError):
+    """Simulation data that cannot give a trustworthy figure."""

@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+# conversion: whole-pixel codes against (V_PD0 - Vtrip) C_D fclk / I_D
+
+import math
+import sys
+
+import numpy as np
+
+from balpix import MeasurementError
+from balpix.bench import corner_from_environment, run_ngspice, write_spiceinit
+from balpix.decks import CLOCK_PERIOD, RESET_LENGTH, ROOT, REFERENCE, trip_points, trim_bits
+from balpix.measure import (binary_code, crossing_time, discharge_capacitance, error_lsb,
+                            formula_code, mean_along, photocurrent_for_code, trip_delay, value_at)
+from balpix.spicedata import read_wrdata
+
+FCLK = 1 / CLOCK_PERIOD
+TARGET_CODES = (24, 128, 232)
+TRIM_CODES = (0, 31)
+TEST_CURRENT = 30e-9
+RAMP = 2e-6
+NODES = {"pd": "pd", "done": "done", "stop": "xpix.stop", "vbp": "xpix.vbp", "rst": "rst",
+         **{f"q{bit}": f"q{bit}" for bit in range(8)}}
+
+
+def first_window(code, v_pd0, vtrip):
+    """First frame in whole clock periods, ending before pd falls below 0.3 V.
+
+    The junction is forward biased below ground, where the diode model
+    stalls the simulator, so a bright frame is not left to run on.
+    """
+    periods = math.floor(code * (v_pd0 - 0.3) / (v_pd0 - vtrip))
+    return max(periods, code + 2) * CLOCK_PERIOD
+
+
+def pixel_deck(corner, counter, trim_code, current, frames, stop_level):
+    """Supply ramp with rst high, then frames of reset and conversion.
+
+    frames lists the conversion windows. Reset opens on a falling clock edge
+    (clock high from 0 to 50 ns of each period), and each later frame starts
+    with a 200 ns reset. The last frame stops once pd has fallen below
+    stop_level, well after the trip.
+    """
+    vdd, vddd = corner.vdd, corner.vddd
+    opening = RAMP + CLOCK_PERIOD / 2
+    rst = [(0, 0), (RAMP / 2, vdd), (opening, vdd), (opening + 1e-9, 0)]
+    openings = [opening]
+    for window in frames[:-1]:
+        start = openings[-1] + window
+        opening = start + RESET_LENGTH
+        rst += [(start, 0), (start + 1e-9, vdd), (opening, vdd), (opening + 1e-9, 0)]
+        openings.append(opening)
+    stop_time = openings[-1] + frames[-1]
+    rst_n = [(t, vddd - level * vddd / vdd) for t, level in rst]
+    rst_n[0] = (0, 0)
+    rst_n[1] = (RAMP / 2, 0)
+    probes = " ".join(f"v({node})" for node in NODES.values())
+    pwl = lambda points: " ".join(f"{t:.10g} {v:.6g}" for t, v in points)
+    trims = "\n".join(
+        f"vt{bit} s{bit} 0 pwl(0 0 {RAMP / 2:.6g} {vdd * value})\nrt{bit} s{bit} trim{bit} 1k"
+        for bit, value in zip((4, 3, 2, 1, 0), trim_bits(trim_code)))
+    deck = f"""* whole-pixel conversion
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT}/circuits/pixel.sp
+.include {counter}
+.options method=gear reltol=1e-4
+
+* supplies ramp with rst high
+vdd vdda 0 pwl(0 0 {RAMP / 2:.6g} {vdd})
+vddd vddd 0 pwl(0 0 {RAMP / 2:.6g} {vddd})
+{REFERENCE.format(vdd=vdd)}
+* photodiode, 8 x 8 um junction and photocurrent
+xd 0 pd dantenna w=8u l=8u
+iph pd 0 {current:.6g}
+
+* controls through 1 kOhm with 1 ns edges
+vclk ck 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+rclk ck clk 1k
+vrst rs 0 pwl({pwl(rst)})
+rrst rs rst 1k
+vrstn rn 0 pwl({pwl(rst_n)})
+rrstn rn rst_n 1k
+{trims}
+
+xpix vdda vddd 0 pd rst rst_n clk iref trim4 trim3 trim2 trim1 trim0
++ q0 q1 q2 q3 q4 q5 q6 q7 done pixel
+
+.control
+set wr_singlescale
+save {probes}
+stop when time > {openings[-1]:.6g} when v(pd) < {stop_level:.4g}
+tran 2n {stop_time:.6g} 0 5n
+wrdata waves.txt {probes}
+.endc
+.end
+"""
+    return deck, openings
+
+
+def simulate(corner, counter, name, trim_code, current, frames, stop_level):
+    deck, openings = pixel_deck(corner, counter, trim_code, current, frames, stop_level)
+    folder = corner.folder / name
+    folder.mkdir(exist_ok=True)
+    write_spiceinit(folder)
+    run_ngspice(folder, name, deck)
+    waves = read_wrdata(folder / "waves.txt", list(NODES))
+    return waves, openings
+
+
+def dark_curve(corner):
+    """Current (A) that pd's junction and reset device draw against pd's voltage, rst low."""
+    deck = f"""* dark current of pd
+.include {corner.header}
+.include {corner.netlist}
+.options method=gear reltol=1e-4
+vdd vdda 0 {corner.vdd}
+vrst rst 0 0
+vpd pd 0 1
+xd 0 pd dantenna w=8u l=8u
+xreset pd rst vdda 0 pd_reset
+.control
+set wr_singlescale
+dc vpd 0.3 {corner.vdd - 0.2:.4g} 10m
+let dark = -i(vpd)
+wrdata dark.txt dark
+.endc
+.end
+"""
+    run_ngspice(corner.folder, "dark", deck)
+    curve = read_wrdata(corner.folder / "dark.txt", ["dark"])
+    return curve["x"], curve["dark"]
+
+
+def counter_view(corner):
+    """The d_cosim counter with the project root written in."""
+    library = ROOT / "build/counter_cosim.so"
+    if not library.is_file():
+        raise MeasurementError(f"missing {library}; run make logic")
+    text = (ROOT / "circuits/counter_cosim.sp").read_text().replace("$ROOT", str(ROOT))
+    path = corner.folder / "counter_cosim.sp"
+    path.write_text(text)
+    return path
+
+
+def main():
+    corner = corner_from_environment()
+    write_spiceinit(corner.folder)
+    counter = counter_view(corner)
+    vdd, vddd = corner.vdd, corner.vddd
+    print(f"conversion at {corner.name}", flush=True)
+
+    # Measure Vtrip at both ends of the trim range
+    trips = trip_points(corner.folder, "vtrip", corner.header, corner.netlist, vdd, TRIM_CODES)
+    for trim_code, vtrip in zip(TRIM_CODES, trips):
+        print(f"vtrip_code{trim_code}_mv = {vtrip * 1e3:.3f}")
+
+    # Measure the dark current of pd, which adds to each photocurrent
+    dark_v, dark_i = dark_curve(corner)
+    print(f"dark_current_pa = {np.interp(1.5, dark_v, dark_i) * 1e12:.3f}")
+
+    worst, worst_photo = 0.0, 0.0
+    for trim_code, vtrip in zip(TRIM_CODES, trips):
+
+        # Measure C_D on pd under the test current, one frame
+        waves, openings = simulate(corner, counter, f"cd_trim{trim_code}", trim_code, TEST_CURRENT,
+                                   [100 * CLOCK_PERIOD], vtrip - 0.2)
+        t, pd = waves["x"], waves["pd"]
+        read_at = openings[0] + 2e-9
+        v_pd0 = value_at(t, pd, read_at)
+        tripped = crossing_time(t, pd, vtrip, "falling", read_at)
+        dark = mean_along(t, pd, dark_v, dark_i, read_at, tripped)
+        c_d = discharge_capacitance(t, pd, TEST_CURRENT + dark, read_at, vtrip)
+        print(f"cd_trim{trim_code}_ff = {c_d * 1e15:.3f}")
+
+        # Convert three photocurrents, each the second of two frames
+        codes, reset_levels, currents, photocurrents = [], [], [], []
+        for target in TARGET_CODES:
+            name = f"code{target}_trim{trim_code}"
+            photocurrent = photocurrent_for_code(target, v_pd0, vtrip, c_d, FCLK) - dark
+            last = math.ceil(target * 1.5 + 30) * CLOCK_PERIOD
+            frames = [first_window(target, v_pd0, vtrip), last]
+            waves, openings = simulate(corner, counter, name, trim_code, photocurrent, frames,
+                                       vtrip - 0.2)
+            t, pd, opened = waves["x"], waves["pd"], openings[-1]
+            read_at = opened + 2e-9
+            levels = [waves[f"q{bit}"][-1] for bit in range(8)]
+            code = binary_code(levels, vddd)
+            v_pd0 = value_at(t, pd, read_at)
+            tripped = crossing_time(t, pd, vtrip, "falling", read_at)
+            current = photocurrent + mean_along(t, pd, dark_v, dark_i, read_at, tripped)
+            delay = trip_delay(t, pd, waves["done"], vtrip, vdd, after=read_at)
+            done_at = crossing_time(t, waves["done"], vdd / 2, "rising", after=read_at)
+            stop_reset = value_at(t, waves["stop"], opened - RESET_LENGTH / 2)
+            stop_done = value_at(t, waves["stop"], done_at + 20e-9)
+
+            # Bias recovery: last time vbp is 10 mV away from its value before the trip
+            vbp_final = value_at(t, waves["vbp"], done_at - 100e-9)
+            away = (t > opened) & (t < done_at - 100e-9) & (np.abs(waves["vbp"] - vbp_final) > 0.01)
+            recovery = t[away][-1] - opened if np.any(away) else 0.0
+
+            formula = formula_code(v_pd0, vtrip, c_d, FCLK, current)
+            print(f"  {name}: code {code}, formula {formula:.2f}", flush=True)
+            print(f"{name}_code = {code}")
+            print(f"{name}_formula = {formula:.3f}")
+            print(f"{name}_vpd0_v = {v_pd0:.5f}")
+            print(f"{name}_id_na = {current * 1e9:.4f}")
+            print(f"{name}_photocurrent_na = {photocurrent * 1e9:.4f}")
+            print(f"{name}_delay_ns = {delay * 1e9:.2f}")
+            print(f"{name}_stop_in_reset_v = {stop_reset:.4f}")
+            print(f"{name}_stop_after_done_v = {stop_done:.4f}")
+            print(f"{name}_bias_recovery_ns = {recovery * 1e9:.1f}")
+            codes.append(code)
+            reset_levels.append(v_pd0)
+            currents.append(current)
+            photocurrents.append(photocurrent)
+
+        # Worst error, each run against its own V_PD0
+        worst = max(worst, error_lsb(codes, reset_levels, currents, vtrip, c_d, FCLK))
+        worst_photo = max(worst_photo, error_lsb(codes, reset_levels, photocurrents, vtrip, c_d, FCLK))
+
+    print(f"error_photocurrent_lsb = {worst_photo:.4f}")
+    print(f"error_lsb = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"conversion failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. Each finding below came with a failing case worked
+by hand, and each has the test or run that now covers it. Status is that of the
+schematic, at the corners tt, ss_cold and ff_hot.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The soft reset ends in weak inversion, so V_PD0 falls by tens of mV as
+       I_D rises. One V_PD0 read before the photocurrents are picked puts code
+       232 off by 2 to 4 LSB.
+     - high
+     - Every conversion run reads its own V_PD0 just after rst has fallen.
+       Reset is 200 ns and each run is the second of two frames.
+     - conversion bench at every corner; unit test
+       ``test_each_run_uses_own_reset_level`` (three runs 30 mV apart);
+       model_inl when the model exists.
+     - covered, model open
+   * - R2
+     - At code 232 the comparator delay reaches 2 to 3 LSB when x1 carries the
+       trim array's drains and the input's Miller charge.
+     - high
+     - PMOS cascode between the trim array and x1, cascoded stage-2 load.
+     - conversion bench prints the delay from the Vtrip crossing to done for
+       every run, at trim codes 0 and 31.
+     - covered
+   * - R3
+     - A set-dominant latch stays set through the power-down clamp, so every
+       later frame reads 0.
+     - high
+     - out is clamped to vdda in power-down, the latch is reset-dominant and
+       pdn comes from its second node through a buffer.
+     - conversion bench: supply ramp with the latch in its power-up state, two
+       frames, bias recovery printed.
+     - covered
+   * - R4
+     - With x1 clamped to vdda the powered-down input device draws about
+       2.5 uA at ff_hot.
+     - high
+     - x1 is clamped to vss, vbp pulled to vdda, the reference branch opened
+       in series.
+     - power bench: idle current at ff_hot with the code-250 photocurrent,
+       each supply apart.
+     - covered
+   * - R5
+     - An hv inverter followed by a buffer inverts done, so the clock gate is
+       shut from the start.
+     - high
+     - The hv inverter on vddd is followed by sg13g2_inv_1.
+     - conversion bench prints stop during reset and 20 ns after done.
+     - covered
+   * - R6
+     - A stop inside the clock gate's aperture half-updates a binary counter.
+     - high
+     - Gray count behind sg13g2_lgcp_1, decoded to binary at the output.
+     - logic bench with stop at random phases; stop stepped across an edge on
+       the gate netlist.
+     - open, listed
+   * - R7
+     - 31 steps of at most 3 mV cannot cover plus and minus 45 mV.
+     - medium
+     - Untrimmed sigma at most 8 mV, range at least plus and minus 30 mV,
+       step at most 4.5 mV at code 0 and 3 mV at code 16, nearest-code search.
+     - trim bench at every corner; gain bench prints the steps at codes 0
+       and 16 and the range.
+     - covered on the schematic
+   * - R8
+     - The clock gate alone uses half of the idle budget.
+     - medium
+     - Idle budget of 0.25 uA for the clock gate, 0.15 uA for logic leakage,
+       0.05 uA analog.
+     - power bench prints idle and conversion figures for each supply.
+     - covered
+   * - R9
+     - A DC sweep with the latch as load sets the latch, and gain_min
+       measures the snap.
+     - medium
+     - DC benches hold rst high.
+     - gain bench prints done over every sweep, which must stay low.
+     - covered
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - Drawn as four separate cells, the core's wiring between them (x1, pd,
+       vbp, vcp, out, pdn) would exist in no layout and no simulation. A 20 um
+       x1 wire adds about 3 fF to a node of about 10 fF, and a swapped vbp and
+       vcp would pass every row.
+     - high
+     - The core is drawn as one cell that places and wires comparator,
+       bias_mirror, stop_latch and pd_reset, with DRC, LVS and extraction on
+       it. Its extracted netlist, wires included, feeds the core and
+       conversion benches. Until then the wires between cells are estimates
+       in circuits/pixel.sp.
+     - core layout and its extracted benches
+     - not built, listed
