@@ -18,7 +18,7 @@ TARGET_CODES = (24, 128, 232)
 TRIM_CODES = (0, 31)
 TEST_CURRENT = 30e-9
 RAMP = 2e-6
-NODES = {"pd": "pd", "done": "done", "stop": "xpix.stop", "vbp": "xpix.vbp", "rst": "rst",
+NODES = {"pd": "pd", "done": "done", "stop": "xpix.stop", "vbp": "xpix.vbp",
          **{f"q{bit}": f"q{bit}" for bit in range(8)}}
 
 

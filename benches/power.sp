@@ -53,7 +53,7 @@ save v(vdda) v(vddd) i(vdd) i(vddd) v(done) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) 
 if $supplyv lt 3.45
 
 * mid-scale conversion, mean power from reset opening to done
-tran 2n 16u 0 5n
+tran 1n 16u 0 2n
 meas tran tdone when v(done)=$halfv rise=1
 let pa = -v(vdda)*i(vdd)
 let pd = -v(vddd)*i(vddd)
@@ -77,7 +77,7 @@ else
 * code-250 photocurrent at ff_hot, idle current over ten clock periods from 2 us after done
 alterparam id=4.9n
 reset
-tran 2n 32u 0 5n
+tran 1n 32u 0 2n
 meas tran tdone2 when v(done)=$halfv rise=1
 let tstart = ceil((tdone2 + 2u)/100n)*100n
 let tstop = tstart + 1u

@@ -19,18 +19,29 @@ The comparator is the simplified design of the published 0.35 um digital pixel, 
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas from the kit's models and estimated wire loads), simulated by `signoff run signoff/balpix.toml` in CI. The layout is not drawn yet, so no figure comes from an extracted layout, and the rows that the specification judges on the extracted core are held to the schematic for now.
+Every figure below comes from the schematic (hand-written SPICE with junction areas from the kit's models and estimated wire loads), simulated by `signoff run signoff/balpix.toml`, the run that CI makes. The layout is not drawn yet, so no figure comes from an extracted layout, and the rows that the specification judges on the extracted core are held to the schematic for now.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Conversion error, three photocurrents, trim codes 0 and 31 | 2 LSB at tt, 3 LSB at every corner | 1.36 LSB | 1.32 LSB | 0.43 LSB | met |
 | Trip-point sigma after trim, 30 samples | 3 mV (stretch 1.5 mV) | 0.69 mV | 0.65 mV | 0.98 mV | met |
 | Trip-point sigma before trim, 30 samples | printed | 4.39 mV | 4.40 mV | 4.38 mV | printed |
-| Comparator DC gain, least over 32 codes | at least 1000 V/V | 6047 V/V | see CI | see CI | met at tt |
-| Trip-point shift with the 3.3 V supply | 40 mV/V | 1.0 mV/V | see CI | see CI | met at tt |
+| Comparator DC gain, least over 32 codes | at least 1000 V/V | 6047 V/V | 6891 V/V | 4594 V/V | met |
+| Trip-point shift with the 3.3 V supply, code 16 | 40 mV/V | 1.0 mV/V | 1.4 mV/V | 0.8 mV/V | met |
 | Mean power, mid-scale conversion (code 130) | 25 uW | 10.55 uW (7.15 analog, 3.40 logic) | | | met |
-| Current after the trip, clock running into the gate | 0.5 uA at ff_hot | | | see CI | |
+| Current after the trip, clock running into the gate | 0.5 uA at ff_hot | | | 0.726 uA (0.0005 vdda, 0.726 vddd) | missed, pending |
 | Model agreement and INL | 2 LSB, 1 LSB | | | | model not built |
+
+Other figures of the same runs:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Vtrip over the trim range | 729 to 804 mV | 804 to 874 mV | 640 to 723 mV |
+| Trim step at code 0, at code 16 | 3.0, 2.3 mV | 2.8, 2.2 mV | 3.4, 2.6 mV |
+| V_PD0, code 24 (the lowest) | 2.351 V | 1.989 V | 2.723 V |
+| Delay from the Vtrip crossing to done, code 232, trim code 0 and 31 | 73, 45 ns | 82, 50 ns | 58, 29 ns |
+| Bias recovery after rst, longest | 558 ns | 590 ns | 523 ns |
+| C_D, trim code 0 | 63.9 fF | 63.1 fF | 64.8 fF |
 
 The conversion bench reads each run's own V_PD0, Vtrip and C_D at its corner. I_D is the whole current that discharges pd: the photocurrent plus the dark current of the bench photodiode (the kit's 8 x 8 um dantenna leaks 119 pA at 27 C and 439 pA at 85 C), which the bench measures against pd's voltage and averages along each run. Against the photocurrent alone the worst error is 7 LSB at tt and 24 LSB at ff_hot (error_photocurrent_lsb). Dark-current compensation is outside this IP.
 
@@ -63,7 +74,7 @@ circuits/pixel.sp also holds comparator_core (comparator, bias_mirror and stop_l
 
 rst high for 200 ns pulls pd up through the soft-reset NMOS, clears the reset-dominant latch and holds the counter through rst_n. Reset opens on a falling clock edge, so the code is the time to the trip rounded to the nearest count. When pd falls below Vtrip, x1 rises, out falls and sets the latch. done goes high, the level shifter raises stop at 1.2 V, and the counter's clock gate (sg13g2_lgcp_1) closes. The count is kept in Gray code, so a stop that lands on a clock edge gives n or n + 1, and it is decoded to binary on q. It saturates at 255.
 
-In power-down (pdn high) x1 is clamped to vss, out to vdda, vbp is pulled to vdda and the reference branch is opened in series, so the comparator and iref draw nothing. The bias recovers within about 0.55 us after rst, well before the earliest trip at code 16 (1.6 us).
+In power-down (pdn high) x1 is clamped to vss, out to vdda, vbp is pulled to vdda and the reference branch is opened in series, so the comparator and iref draw nothing. The bias recovers within 0.6 us after rst, well before the earliest trip at code 16 (1.6 us).
 
 The trim code is static. Code 16 sits mid-range, each code adds 36 nA to the 1.08 uA base, and the trip point rises by 3.0 mV per code at code 0 and 2.3 mV at code 16, over 75 mV in all at tt. The trim bench finds each sample's nearest code at typical by binary search, holds it and measures at its own corner. The target is the mismatch-free trip point at code 16 at typical.
 
