@@ -52,7 +52,7 @@ On a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
     make run     # Python environment, counter views, one whole-pixel conversion at typical
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make run` prints each code with its formula value, V_PD0 and delay from the Vtrip crossing to done. `make test` is what CI runs (.ci/run), and it took about 25 minutes on 8 cores.
+`make run` prints each code with its formula value, V_PD0 and delay from the Vtrip crossing to done. `make test` is what CI runs (.ci/run), and its last run on a clean clone took 16 minutes (971 s) on 8 cores.
 
 The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, Verilator (through ngspice's vlnggen) for the counter in d_cosim, Yosys for the counter's gate netlist, Python 3 with numpy, scipy and pytest (installed into .venv by make), and `signoff`, the sign-off command, which runs every bench at every corner and holds each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
