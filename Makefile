@@ -26,7 +26,7 @@ $(VENV)/.done: pyproject.toml
 # One whole-pixel conversion at typical, codes against the formula
 run: setup logic
 	signoff sim signoff/balpix.toml conversion --corner tt
-	@grep -hE "^  code|error" build/signoff/balpix.sim.conversion/spec/conversion/tt/command.log
+	@grep -hE "^  code|_vpd0_v|_delay_ns|error" build/signoff/balpix.sim.conversion/spec/conversion/tt/command.log
 
 pytest: setup logic
 	$(PYTHON) -m pytest -q

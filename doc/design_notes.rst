@@ -11,8 +11,8 @@ The first bias_mirror repeated its 0.6/4 um PMOS unit 75 times and the
 comparator's stage-2 load 8 times. A one-frame whole-pixel transient then took
 two and a half minutes, nearly all of it in the PSP evaluation of the units.
 Each mirror branch is now one device whose ``ng`` fingers are exactly the unit
-(``w=18u ng=30`` is 30 units of 0.6 um). The trip point at every code was
-unchanged to 0.01 mV, and the mismatch is drawn once for the branch's whole
+(``w=18u ng=30`` is 30 units of 0.6 um). The trip points at codes 0, 16
+and 31 were unchanged to 0.01 mV, and the mismatch is drawn once for the branch's whole
 area, which has the same sigma as the sum of its units. The layout still draws
 the units one by one.
 
@@ -47,8 +47,8 @@ largest time step its runs stopped 0.3 ns into a clock edge with a time step
 too small, always naming an input node of the lv cells (clk, rst_n) and a
 different edge for each setting tried: gear and trapezoidal integration,
 reltol from 1e-3 to 1e-4, gmin, rshunt, cshunt, chgtol, trtol and KLU. The
-gate netlist alone fails the same way, so the cause lies in the solver and
-the lv device models, not in the pixel. A 1 ns step with a 2 ns largest step,
+gate netlist alone fails the same way at reltol 1e-3, so the cause lies in
+the solver and the lv device models, not in the pixel. A 1 ns step with a 2 ns largest step,
 and the 10 fF clock wire estimate in circuits/pixel.sp, ran through at tt and
 ff_hot. It costs about 12 minutes for the 32 us idle run, and a change to the
 design can bring the stall back.
