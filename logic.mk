@@ -5,7 +5,7 @@ COUNTER_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_std
 COUNTER_KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .PHONY: logic
-logic: build/counter_cosim.so build/counter_gates.sp
+logic: build/counter_cosim.so build/counter_gates.sp build/model/Vmodel_run
 
 # vlnggen names its library after the first source whose name ends in .v,
 # so the wrapper is linked under that name in a private folder.
@@ -30,3 +30,14 @@ build/counter_gates.sp: build/counter_gates.json rtl/gates_to_spice.py $(COUNTER
 .PHONY: stop-edge
 stop-edge: setup build/counter_gates.sp
 	$(PYTHON) benches/stop_edge.py
+
+# Real-number pixel model around the counter's RTL
+MODEL_SOURCES := model/model_run.sv model/pixel_model.sv $(COUNTER_RTL)
+
+.PHONY: model
+model: build/model/Vmodel_run
+
+build/model/Vmodel_run: $(MODEL_SOURCES)
+	rm -rf build/model
+	verilator --binary --timing -Wno-fatal -j 2 -Mdir build/model --top-module model_run \
+		$(MODEL_SOURCES) > build/model.log 2>&1 || { tail -30 build/model.log; exit 1; }

@@ -1,0 +1,188 @@
+# Whole-pixel transients shared by the conversion, model and sweep benches
+
+import math
+
+import numpy as np
+
+from balpix import MeasurementError
+from balpix.bench import run_ngspice, write_spiceinit
+from balpix.decks import CLOCK_PERIOD, RESET_LENGTH, ROOT, REFERENCE, trim_bits
+from balpix.measure import (binary_code, crossing_time, discharge_capacitance, mean_along,
+                            trip_delay, value_at)
+from balpix.spicedata import read_wrdata
+
+FCLK = 1 / CLOCK_PERIOD
+TEST_CURRENT = 30e-9
+RAMP = 2e-6
+
+# The whole-pixel transient crawled at 0.1 ps steps during the supply ramp at
+# ff_hot, with x1 and vcp moving fastest. 0.01 fF on every node gives the
+# models' internal nodes some capacitance and ends it.
+OPTIONS = ".options method=gear reltol=1e-4 cshunt=1e-17"
+NODES = {"pd": "pd", "done": "done", "stop": "xpix.stop", "vbp": "xpix.xcore.vbp",
+         **{f"q{bit}": f"q{bit}" for bit in range(8)}}
+
+
+def first_window(code, v_pd0, vtrip):
+    """First frame in whole clock periods, ending before pd falls below 0.3 V.
+
+    The junction is forward biased below ground, where the diode model
+    stalls the simulator, so a bright frame is not left to run on.
+    """
+    periods = math.floor(code * (v_pd0 - 0.3) / (v_pd0 - vtrip))
+    return max(periods, code + 2) * CLOCK_PERIOD
+
+
+def pixel_deck(corner, counter, trim_code, current, frames, stop_level):
+    """Supply ramp with rst high, then frames of reset and conversion.
+
+    frames lists the conversion windows in whole clock periods. Reset opens
+    on a rising clock edge (the clock is high from 0 to 50 ns of each
+    period) and rst_n rises on the falling edge after it, so the opening
+    edge is not counted. Each later frame starts with a 200 ns reset. The
+    last frame stops once pd has fallen below stop_level, well after the trip.
+    """
+    vdd, vddd = corner.vdd, corner.vddd
+    openings = [RAMP]
+    for window in frames[:-1]:
+        openings.append(openings[-1] + window + RESET_LENGTH)
+    stop_time = openings[-1] + frames[-1]
+
+    # rst rises with the supplies and again at each frame's end
+    rst = [(0, 0), (RAMP / 2, vdd)]
+    rst_n = [(0, 0)]
+    for index, opening in enumerate(openings):
+        if index:
+            start = opening - RESET_LENGTH
+            rst += [(start, 0), (start + 1e-9, vdd)]
+            rst_n += [(start, vddd), (start + 1e-9, 0)]
+        rst += [(opening, vdd), (opening + 1e-9, 0)]
+        release = opening + CLOCK_PERIOD / 2
+        rst_n += [(release, 0), (release + 1e-9, vddd)]
+
+    probes = " ".join(f"v({node})" for node in NODES.values())
+    pwl = lambda points: " ".join(f"{t:.10g} {v:.6g}" for t, v in points)
+    trims = "\n".join(
+        f"vt{bit} s{bit} 0 pwl(0 0 {RAMP / 2:.6g} {vdd * value})\nrt{bit} s{bit} trim{bit} 1k"
+        for bit, value in zip((4, 3, 2, 1, 0), trim_bits(trim_code)))
+    deck = f"""* whole-pixel conversion
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT}/circuits/pixel.sp
+.include {counter}
+{OPTIONS}
+
+* supplies ramp with rst high
+vdd vdda 0 pwl(0 0 {RAMP / 2:.6g} {vdd})
+vddd vddd 0 pwl(0 0 {RAMP / 2:.6g} {vddd})
+{REFERENCE.format(vdd=vdd)}
+* photodiode, 8 x 8 um junction and photocurrent
+xd 0 pd dantenna w=8u l=8u
+iph pd 0 {current:.6g}
+
+* controls through 1 kOhm with 1 ns edges
+vclk ck 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+rclk ck clk 1k
+vrst rs 0 pwl({pwl(rst)})
+rrst rs rst 1k
+vrstn rn 0 pwl({pwl(rst_n)})
+rrstn rn rst_n 1k
+{trims}
+
+xpix vdda vddd 0 pd rst rst_n clk iref trim4 trim3 trim2 trim1 trim0
++ q0 q1 q2 q3 q4 q5 q6 q7 done pixel
+
+.control
+set wr_singlescale
+save {probes}
+stop when time > {openings[-1]:.6g} when v(pd) < {stop_level:.4g}
+tran 2n {stop_time:.6g} 0 5n
+wrdata waves.txt {probes}
+.endc
+.end
+"""
+    return deck, openings
+
+
+def simulate(corner, counter, name, trim_code, current, frames, stop_level):
+    deck, openings = pixel_deck(corner, counter, trim_code, current, frames, stop_level)
+    folder = corner.folder / name
+    folder.mkdir(exist_ok=True)
+    write_spiceinit(folder)
+    run_ngspice(folder, name, deck)
+    waves = read_wrdata(folder / "waves.txt", list(NODES))
+    return waves, openings
+
+
+def dark_curve(corner):
+    """Current (A) that pd's junction and reset device draw against pd's voltage, rst low."""
+    deck = f"""* dark current of pd
+.include {corner.header}
+.include {corner.netlist}
+{OPTIONS}
+vdd vdda 0 {corner.vdd}
+vrst rst 0 0
+vpd pd 0 1
+xd 0 pd dantenna w=8u l=8u
+xreset pd rst vdda 0 pd_reset
+.control
+set wr_singlescale
+dc vpd 0.3 {corner.vdd - 0.2:.4g} 10m
+let dark = -i(vpd)
+wrdata dark.txt dark
+.endc
+.end
+"""
+    run_ngspice(corner.folder, "dark", deck)
+    curve = read_wrdata(corner.folder / "dark.txt", ["dark"])
+    return curve["x"], curve["dark"]
+
+
+def counter_view(corner):
+    """The d_cosim counter with the project root written in."""
+    library = ROOT / "build/counter_cosim.so"
+    if not library.is_file():
+        raise MeasurementError(f"missing {library}; run make logic")
+    text = (ROOT / "circuits/counter_cosim.sp").read_text().replace("$ROOT", str(ROOT))
+    path = corner.folder / "counter_cosim.sp"
+    path.write_text(text)
+    return path
+
+
+def measure_cd(corner, counter, trim_code, vtrip, dark_v, dark_i):
+    """V_PD0 (V), C_D (F) and mean dark current (A) of one frame under the test current."""
+    waves, openings = simulate(corner, counter, f"cd_trim{trim_code}", trim_code, TEST_CURRENT,
+                               [100 * CLOCK_PERIOD], vtrip - 0.2)
+    t, pd = waves["x"], waves["pd"]
+    read_at = openings[0] + 2e-9
+    v_pd0 = value_at(t, pd, read_at)
+    tripped = crossing_time(t, pd, vtrip, "falling", read_at)
+    dark = mean_along(t, pd, dark_v, dark_i, read_at, tripped)
+    c_d = discharge_capacitance(t, pd, TEST_CURRENT + dark, read_at, vtrip)
+    return v_pd0, c_d, dark
+
+
+def convert(corner, counter, name, trim_code, photocurrent, frames, vtrip, dark_v, dark_i):
+    """Code and figures of the last of the frames."""
+    vdd = corner.vdd
+    waves, openings = simulate(corner, counter, name, trim_code, photocurrent, frames, vtrip - 0.2)
+    t, pd, opened = waves["x"], waves["pd"], openings[-1]
+    read_at = opened + 2e-9
+    done_at = crossing_time(t, waves["done"], vdd / 2, "rising", after=read_at)
+
+    # Bias recovery: last time vbp is 10 mV away from its value before the trip
+    vbp_final = value_at(t, waves["vbp"], done_at - 100e-9)
+    away = (t > opened) & (t < done_at - 100e-9) & (np.abs(waves["vbp"] - vbp_final) > 0.01)
+
+    tripped = crossing_time(t, pd, vtrip, "falling", read_at)
+    return {
+        "code": binary_code([waves[f"q{bit}"][-1] for bit in range(8)], corner.vddd),
+        "v_pd0": value_at(t, pd, read_at),
+        "current": photocurrent + mean_along(t, pd, dark_v, dark_i, read_at, tripped),
+        "photocurrent": photocurrent,
+        "crossing": tripped - opened,
+        "delay": trip_delay(t, pd, waves["done"], vtrip, vdd, after=read_at),
+        "stop_reset": value_at(t, waves["stop"], opened - RESET_LENGTH / 2),
+        "stop_done": value_at(t, waves["stop"], done_at + 20e-9),
+        "recovery": t[away][-1] - opened if np.any(away) else 0.0,
+    }
