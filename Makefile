@@ -14,6 +14,8 @@ all: logic
 
 include logic.mk
 include layout.mk
+include sweeps.mk
+include logicbench.mk
 
 # Python environment with the package and its tests
 setup: $(VENV)/.done

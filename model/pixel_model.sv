@@ -36,7 +36,6 @@ module pixel_model (
     real delay;
     real v_next;
     int  frame;
-    int  tripped_frame;
     logic tripped;
 
     // Read every figure, none has a default
@@ -58,7 +57,7 @@ module pixel_model (
         delay_fixed   = figure("delay_fixed");
         delay_scale   = figure("delay_scale");
         delay_power   = figure("delay_power");
-        if (c_d <= 0.0 || leak_voltage <= 0.0 || reset_current < 0.0)
+        if (c_d <= 0.0 || leak_voltage <= 0.0 || reset_current <= 0.0)
             $fatal(1, "pixel_model: c_d, leak_voltage and reset_current must be positive");
     end
 
@@ -98,7 +97,17 @@ module pixel_model (
                     crossing_time = (crossing - opened) * 1e-9;
                     trip_time = crossing_time + delay;
                     tripped = 1'b1;
-                    tripped_frame = frame;
+
+                    // Set stop once the delay has passed, unless reset has come first,
+                    // as the latch is reset-dominant
+                    fork
+                        begin
+                            automatic int trip_frame = frame;
+                            #(opened + trip_time * 1e9 - $realtime);
+                            if (!rst && trip_frame == frame)
+                                stop = 1'b1;
+                        end
+                    join_none
                 end
                 v_pd = v_next > 0.0 ? v_next : 0.0;
             end
@@ -110,13 +119,6 @@ module pixel_model (
         frame = frame + 1;
         opened = $realtime;
         v_pd0 = v_pd;
-    end
-
-    // Set stop once the delay has passed; reset clears it, as the latch is reset-dominant
-    always @(posedge tripped) begin
-        #(opened + trip_time * 1e9 - $realtime);
-        if (!rst && tripped_frame == frame)
-            stop = 1'b1;
     end
 
     always @(posedge rst)
