@@ -16,6 +16,7 @@ include logic.mk
 include layout.mk
 include sweeps.mk
 include logicbench.mk
+include flow.mk
 
 # Python environment with the package and its tests
 setup: $(VENV)/.done

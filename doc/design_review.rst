@@ -156,9 +156,11 @@ Findings on the first cut and the counter change
        constraints declare each ripple stage a generated clock and stop a
        false path into the synchronizer, and disable the clock-gating check
        only on the synchronizer's own gate.
-     - the counter's flow script, which prints the clock-gating check and the
-       count of unclocked and unconstrained endpoints.
-     - not built, listed (review_f2)
+     - logic_flow (benches/logic_flow.py, flow/constraint.sdc): each corner
+       timed alone prints the stage-0 gate's clock-gating slack (setup
+       49.3 ns, hold 0.13 ns) and 0 unclocked and 0 unconstrained endpoints.
+       Without the generated clocks the counts are 7 and 14.
+     - covered, met
    * - F3
      - The flat extraction of every mirror unit slows the transients, and the
        conversion and power runs approach their bench limits.
