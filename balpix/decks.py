@@ -8,7 +8,10 @@ from balpix.bench import run_ngspice
 from balpix.measure import trip_point, value_at
 from balpix.spicedata import read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
+# Take the project from the folder that the bench starts in. Under a planted
+# fault that is signoff's patched copy, while the package installed in the
+# environment still points at the original tree.
+ROOT = Path.cwd()
 CLOCK_PERIOD = 100e-9
 RESET_LENGTH = 200e-9
 

@@ -197,3 +197,77 @@ margin is 0.79 LSB at tt (limit 2 LSB) and 1.40 LSB at ss_cold (limit
 3 LSB). The reading part stays within 0.2 LSB, so V_PD0, C_D and the dark
 current are read well enough. Rounding spans plus and minus 0.5 LSB by
 design.
+
+The clock tree kept toggling after the trip
+-------------------------------------------
+
+The stock flow's tree builder put three buf_2 and a dummy load on clk, which
+still runs after the trip, so they would have drawn current that the idle
+budget does not hold. clk reaches only the two clock gates, so
+flow/config.mk points the tree builder at gated_clk alone (``CTS_ARGS =
+-clk_nets gated_clk``), which has a single sink and gets no buffer. Port
+buffers were left out as well (``DONT_BUFFER_PORTS``), because the ports are
+wires inside the pixel. The routed counter keeps the 15 cells of the gate
+netlist that the idle bench simulates (logic_flow's final_cells).
+
+Timing repair saw hold misses that no corner has
+------------------------------------------------
+
+With the slow and fast corners loaded in one session, the repair after the
+tree gave each ripple stage's clock at the fast corner the slow corner's
+latency up to its divider, found hold misses of up to 1 ns and added ten
+dlygate4sd3 cells. Neither corner timed alone has those misses. The flow now
+skips that repair (``SKIP_CTS_REPAIR_TIMING``, ``SKIP_INCREMENTAL_REPAIR``)
+and benches/logic_flow.py times each corner alone on the final database with
+its parasitics. The least hold slack is 0.0105 ns, the synchronizer's removal
+check at the fast corner, where rst_n rises on the sampling edge with D low.
+
+A broken asynchronous reset hid behind the clock gate
+-----------------------------------------------------
+
+In the first reset test rst_n fell while clk was high. The AND gate's enable
+then cleared and gave the ripple chain an edge that reset it at zero delay,
+so a counter whose stages reset on the wrong rst_n edge passed. The test now
+asserts reset in both clock phases, and the wrong-edge copy fails with 8
+unknown bits (tests/test_logic_reset.py).
+
+The model lost a stop after a quick reset
+-----------------------------------------
+
+The first model raised stop in one process that slept through the
+comparator's delay. A frame reset between its crossing and its stop, whose
+next frame crossed within that delay, would never have seen the second
+crossing and would have read 255. Each crossing now raises its stop in a
+process of its own, which drops the stop if reset has come in between. The
+logic bench never met the case, and its figures did not change (3617 checks,
+0 failures).
+
+A slip in the pixel's own wiring was invisible
+----------------------------------------------
+
+With the trim bits of the pixel's instance of core in reverse order, trim
+code 16 reaches the mirror as code 1 and the whole pixel trips about 40 mV
+low. No bench saw it. The conversion bench runs codes 0 and 31, which read
+the same either way, the trim, gain and psr benches drive core directly, and
+the first model bench took its delay runs from the whole pixel, so the fitted
+delay swallowed the shifted trip point. The model's delay and C_D runs now
+wire core, level shifter and counter in the bench, as pixel does, and the
+model is compared with the whole pixel. The reversed wiring then gives
+3 LSB against 2 at tt (model bench on a patched copy, 129 against 132), and
+it stays as a planted fault (tests/faults/pixel_trim_reversed.patch).
+
+The commands also took the project from the installed package's location,
+which under a planted fault is the original tree and not signoff's patched
+copy. balpix.decks now takes the project from the folder that the bench
+starts in, which signoff sets to the copy.
+
+The reset device sets the code spread
+-------------------------------------
+
+The spread bench gives a mid-scale code sigma of 1.05 LSB over 30 samples at
+tt, against the stretch goal of 1 LSB. The trimmed trip point contributes
+0.06 LSB of it. The rest is the spread of V_PD0, 13.4 mV sigma, which comes
+from the threshold mismatch of the minimum-size reset device (0.3/0.45 um).
+A larger device would reduce it in proportion to the square root of its
+area, at the cost of some V_PD0 and C_D. The binding rows do not need it, so
+the device is unchanged and the stretch row stays missed.

@@ -1,0 +1,515 @@
+balpix digital pixel
+====================
+
+balpix is a digital pixel for an imaging chip on IHP SG13G2. Each pixel
+turns the discharge of its photodiode into an 8-bit code with its own
+single-slope converter. The photodiode node is reset to about 2.4 V and then
+discharged by the photocurrent. A two-stage current-biased inverter
+comparator watches the node, and when it falls below the trip point a 3.3 V
+latch powers the comparator down and stops an 8-bit counter that has counted
+a 10 MHz clock since reset opened. The code is
+
+    n = (V_PD0 - Vtrip) C_D fclk / I_D
+
+so bright pixels give small codes. A 5-bit trim of the comparator's bias
+current per pixel holds the spread of the trip point to about 1 mV sigma. The
+analog path uses sg13_hv devices at 3.3 V and the counter is sg13g2_stdcell
+logic at 1.2 V.
+
+Every figure below names its source. "Extracted core" means the flat Magic
+extraction of the drawn core (reset device, comparator, trim mirror and
+latch, wires included) with the level shifter as a schematic and the counter
+as its RTL in d_cosim or its gate netlist on the kit's transistors. "Model"
+means the real-number pixel model (model/pixel_model.sv) with figures fitted
+to block runs at the same corner. "CI run" is ``signoff run`` on every
+configuration in signoff/ on a clean clone of the commit named at the end of
+this datasheet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply: reset, comparator, trim mirror, latch
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - Logic supply: level shifter output and counter
+   * - vss
+     - supply
+     - 0 V
+     - Common ground and substrate
+   * - pd
+     - analog
+     - vdda
+     - Photodiode node (cathode of the n+/p-sub junction)
+   * - rst
+     - input
+     - vdda
+     - Reset, high for 200 ns: pulls pd up, clears the latch, restores the bias
+   * - rst_n
+     - input
+     - vddd
+     - Counter reset, active low, asynchronous
+   * - clk
+     - input
+     - vddd
+     - Count clock, 10 MHz, high for the first half of each period
+   * - iref
+     - input
+     - vdda
+     - Reference current sink of the trim mirror, about 0.5 uA
+   * - trim4 to trim0
+     - input
+     - vdda
+     - Static trim code, 0 to 31 (trim4 is the most significant bit)
+   * - q7 to q0
+     - output
+     - vddd
+     - Code, valid once the counter has stopped
+   * - done
+     - output
+     - vdda
+     - High once the comparator has tripped
+
+Operation
+---------
+
+A frame starts with rst high and rst_n low for 200 ns. The soft-reset NMOS
+pulls pd up to V_PD0, the reset-dominant latch is cleared and the
+comparator's bias recovers. Reset must open (rst falls) on a rising clock
+edge, and rst_n must rise on the falling edge after it, so that the opening
+edge is not counted.
+
+The photocurrent then discharges pd. When pd falls below the trip point,
+stage 1 of the comparator rises, stage 2 falls and sets the latch. done goes
+high, the level shifter raises stop at 1.2 V, and a synchronizer sets hold
+on the next falling clock edge, which stops the count before the next rising
+edge. The code is the number of rising edges between the opening and that
+falling edge, which is the time to the trip rounded to whole clock periods.
+A stop that lands on the sampling edge gives n or n + 1. With no trip the
+count saturates at 255 (25.5 us after the opening).
+
+Once the latch is set it powers the comparator down: stage 1's output is
+clamped to vss, stage 2's to vdda, the bias line is pulled to vdda and the
+reference branch is opened, so neither the comparator nor iref draws current.
+No logic cell toggles after hold is set. You can read q at any time after
+done plus one clock period until the next reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+   * - Count clock
+     - 10 MHz, 50 % duty cycle
+   * - Reset length (rst high)
+     - 200 ns
+   * - Opening of reset
+     - on a rising clk edge
+   * - Release of rst_n
+     - on the next falling clk edge, 0 to 2 ns after it
+   * - Bias recovery after the opening, slowest trim code
+     - 0.71 us at ss_cold (extracted core)
+   * - Earliest trip (code 16)
+     - 1.6 us after the opening
+   * - Delay from the trip-point crossing to done, code 232
+     - 61 to 104 ns by trim code and corner (extracted core)
+   * - Full scale (code 255)
+     - 25.5 us after the opening
+
+The trim code is static and is set before reset. The trim procedure, on a
+chip and on the extracted core, is in doc/trim.rst.
+
+Specification
+-------------
+
+Each row of the specification with its limit and its figure at each corner.
+The margin is the distance to the limit at the worst corner. All rows are
+judged by ``signoff run signoff/balpix.toml`` in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+     - Source
+   * - Conversion error, 3 photocurrents at trim codes 0 and 31
+     - 2 LSB at tt, 3 LSB at every corner
+     - 1.21 LSB
+     - 1.60 LSB
+     - 1.10 LSB
+     - 0.79 LSB (tt)
+     - extracted core, conversion bench, CI run
+   * - Trip-point sigma after trim, 30 samples
+     - 3 mV (stretch 1.5 mV)
+     - 0.74 mV
+     - 0.74 mV
+     - 0.92 mV
+     - 2.08 mV (ff_hot)
+     - extracted core, trim bench, CI run
+   * - Trip-point sigma before trim, 30 samples
+     - printed
+     - 3.91 mV
+     - 3.89 mV
+     - 3.93 mV
+     -
+     - extracted core, trim bench, CI run
+   * - Comparator DC gain, least over 32 trim codes
+     - at least 1000 V/V
+     - 6047 V/V
+     - 6891 V/V
+     - 4594 V/V
+     - 3594 V/V (ff_hot)
+     - extracted core, gain bench, CI run
+   * - Trip-point shift with vdda, trim code 16
+     - 40 mV/V
+     - 1.0 mV/V
+     - 1.4 mV/V
+     - 0.8 mV/V
+     - 38.6 mV/V (ss_cold)
+     - extracted core, psr bench, CI run
+   * - Mean power, mid-scale conversion (code 130), both supplies, iref included
+     - 25 uW at tt
+     - 8.75 uW
+     -
+     -
+     - 16.25 uW
+     - extracted core with the counter's gate netlist, power bench, CI run
+   * - Current after the trip, clock running, both supplies
+     - 0.5 uA at ff_hot
+     -
+     -
+     - 0.314 uA
+     - 0.186 uA
+     - extracted core with the counter's gate netlist, idle bench, CI run
+   * - Model against transistors, mid-scale code
+     - 2 LSB
+     - 0 LSB (129, 129)
+     - 0 LSB (129, 129)
+     - 1 LSB (128, 129)
+     - 1 LSB (ff_hot)
+     - model against extracted core, model bench, CI run
+   * - Best-fit INL of the model, 32 photocurrents, codes 16 to 250
+     - 1 LSB
+     - 0.49 LSB
+     - 0.51 LSB
+     - 0.50 LSB
+     - 0.49 LSB (ss_cold)
+     - model, model bench, CI run
+   * - Mid-scale code sigma, 30 samples (stretch)
+     - 1 LSB at tt
+     - 1.05 LSB, missed
+     -
+     -
+     - -0.05 LSB
+     - model fed each sample's reset level and trimmed trip point from the
+       extracted core, spread bench, CI run
+   * - Counter bench around the model
+     - 0 failures
+     - 0 of 3617 checks
+     -
+     -
+     -
+     - model and counter RTL in Verilator, logic_bench, CI run
+   * - Reset test, unknown outputs after reset
+     - 0 bits
+     - 0 (RTL and gate netlist, 4960 checks)
+     -
+     -
+     -
+     - Icarus, logic_reset, CI run
+   * - Routed counter, violations
+     - 0
+     - 0 (routing and antenna)
+     -
+     -
+     -
+     - stock OpenROAD flow, logic_flow, CI run
+   * - Routed counter, worst setup and hold slack, slow and fast Liberty corners, 5 % derate
+     - not negative
+     - setup 46.67 ns, hold 0.0105 ns
+     -
+     -
+     - 0.0105 ns (hold)
+     - routed counter with its parasitics, logic_flow, CI run
+
+The counter's rows are judged once. The flow times the kit's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners, each alone. The conversion
+error is measured against the formula with each run's own V_PD0, Vtrip and
+C_D at its corner, and I_D is the photocurrent plus the bench photodiode's
+own dark current averaged along the discharge. At code 232 the comparator's
+delay adds 0.7 to 1.0 LSB, which is the largest part of the error
+(doc/design_notes.rst, Conversion error budget).
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdda, vddd
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 3.3 V, 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0 V, 1.08 V
+     - -20 C
+     - wcs
+   * - ff_hot
+     - fast
+     - 3.6 V, 1.32 V
+     - 85 C
+     - bcs
+
+Each block's shortest bench was also run at eight crossings of these ranges
+(slow and cold at high supplies, fast and hot at low supplies, skewed
+devices, passives against transistors, typical devices at -20 and 85 C). All
+met their rows (doc/crossings.rst).
+
+Model
+-----
+
+model/pixel_model.sv reads like the pixel's equations:
+
+- V_PD0 = reset_level - reset_slope ln((I_ph + reset_current) / 1 nA), the
+  soft reset ending in weak inversion;
+- dV/dt = -(I_ph + leak_current exp(V / leak_voltage)) / C_D, the
+  photocurrent and the junction's leakage;
+- the trip point Vtrip, and the delay from its crossing to stop,
+  delay_fixed + delay_scale (slope / 1 V/us)^(-delay_power);
+- the counter's RTL.
+
+The model bench (benches/model.py) fits these figures at its own corner from
+runs of the extracted core: V_PD0 against I_D over 8 photocurrents, a DC
+sweep for Vtrip at trim code 16, the junction's leakage against voltage, a
+charge run for C_D and transients for the delay. It then runs the model and
+the transistors at the mid-scale photocurrent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - reset_level
+     - 2.547 V
+     - 2.138 V
+     - 2.980 V
+   * - reset_slope
+     - 45.7 mV
+     - 37.2 mV
+     - 56.7 mV
+   * - reset_current
+     - 25.3 nA
+     - 19.9 nA
+     - 32.9 nA
+   * - leak_current, leak_voltage
+     - 36.4 pA, 1.271 V
+     - 7.4 pA, 1.103 V
+     - 162.3 pA, 1.510 V
+   * - Vtrip, trim code 16
+     - 771.4 mV
+     - 844.2 mV
+     - 686.9 mV
+   * - C_D
+     - 63.88 fF
+     - 63.19 fF
+     - 64.69 fF
+   * - delay_fixed, delay_scale, delay_power
+     - 0, 31.7 ns, 0.304
+     - 0, 34.7 ns, 0.301
+     - 0, 29.4 ns, 0.234
+   * - Mid-scale photocurrent
+     - 7.93 nA
+     - 5.76 nA
+     - 9.97 nA
+   * - Code, model and transistors
+     - 129, 129
+     - 129, 129
+     - 128, 129
+   * - Best-fit INL, codes and before rounding
+     - 0.49, 0.13 LSB
+     - 0.51, 0.11 LSB
+     - 0.50, 0.15 LSB
+
+The delay fit sets delay_fixed to its bound of 0 at every corner, so the delay
+is a pure power of the slope, within 6 ns of the runs. Rounding to whole
+codes sets most of the INL. The model's curve at each corner is in
+doc/model_results.rst (``make model-curve``).
+
+The model and the transistors are compared on the whole pixel, while the
+model's runs wire the blocks in the bench. A slip in the pixel's own wiring
+therefore shows as a disagreement, which the planted fault with the trim bits
+reversed shows (3 LSB at tt). A slip inside a block moves both together.
+
+Linearity, lag and trim steps
+-----------------------------
+
+These sweeps are too long for CI. They are make targets whose results are
+recorded in doc/ with the commit that made them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Result
+     - Source
+   * - ``make linearity``: 32 photocurrents, codes 16 to 253, trim code 16
+     - best-fit INL 0.50 LSB, code less formula 0.02 to 1.12 LSB
+     - extracted core at tt (doc/linearity_results.rst)
+   * - ``make lag``: a lit frame (code 128) after a dark frame and after a
+       bright one (code 24), and a dark frame after each
+     - code moves by 1 LSB at tt, 3 LSB at ss_cold, 0 at ff_hot. V_PD0 moves
+       by 3.2, 20.4 and 0.9 mV (lit) and 5.0, 27.1 and 1.2 mV (dark)
+     - extracted core at each corner (doc/lag_results.rst)
+   * - ``make trim-steps``: every trim code at every corner, no mismatch
+     - monotonic, steps 1.86 to 3.37 mV, range 70 to 83 mV
+     - extracted core at each corner (doc/trim_steps_results.rst)
+   * - ``make stop-edge``: stop stepped across the sampling edge
+     - only n or n + 1 at codes 127 and 128
+     - counter gate netlist at ss_cold and ff_hot (doc/stop_edge.rst)
+
+Image lag is largest at ss_cold, where the reset device is slowest: a lit
+frame after a bright one starts 20 mV lower than after a dark one, and
+reads 3 LSB lower at code 131. A longer reset should reduce it, which was
+not simulated.
+
+.. image:: code_against_current.png
+
+.. image:: trip_against_trim.png
+
+.. image:: trip_histogram.png
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Source
+   * - pd_reset
+     - 8.8 um2
+     - drawn, bounding box
+   * - comparator
+     - 197.8 um2
+     - drawn, bounding box
+   * - bias_mirror
+     - 1365.2 um2
+     - drawn, bounding box
+   * - stop_latch
+     - 69.6 um2
+     - drawn, bounding box
+   * - core (the four blocks and their wires)
+     - 2385.1 um2 (53.67 x 44.44 um)
+     - drawn, bounding box
+   * - counter
+     - 15 cells
+     - routed by the stock OpenROAD flow (logic_flow)
+
+The photodiode (an 8 x 8 um n+/p-sub junction in the benches) and the level
+shifter are not drawn.
+
+.. image:: core_layout.png
+
+Power
+-----
+
+A mid-scale conversion (code 130) at tt draws 8.75 uW from both supplies,
+7.15 uW of it analog (comparator, mirror, reference branch) and 1.60 uW logic.
+After the trip the comparator and the reference branch are off and no logic
+cell toggles, so the pixel draws 0.314 uA at ff_hot with the clock still
+running into the clock gate: 0.0005 uA from vdda and 0.3135 uA from vddd,
+almost all of it the leakage of the nine flip-flops.
+
+Changes from the published 0.35 um pixel
+----------------------------------------
+
+balpix carries the pixel of "A simple analogue comparator for a digital CMOS
+image sensor" (Przeglad Elektrotechniczny) to SG13G2 and keeps its
+simplified comparator of two current-biased inverters (section Simplified
+comparator), chosen there for its area at the cost of a trip point set by
+thresholds, bias current, supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published pixel (0.35 um)
+     - balpix
+     - Why
+   * - Process and devices
+     - 0.35 um CMOS, four metals, 3.3 V
+     - SG13G2, sg13_hv devices at 3.3 V for the analog path, sg13g2_stdcell at
+       1.2 V for the counter
+     - The 3.3 V devices keep a swing V_PD0 - Vtrip of about 1.6 V, near the
+       1.8 V of the published typical values (section Digital pixel, equation
+       1). The counter uses the kit's core cells and needs a level shifter.
+   * - Comparator
+     - two inverters of 1/1 um devices, 1 uA bias (section Simplified
+       comparator)
+     - the same topology, stage 1 loaded through a PMOS cascode, stage 2 with a
+       cascoded load
+     - The cascode keeps the trim array's drain capacitance off stage 1 and
+       raises the gain to about 6000 V/V against the published 2900 V/V (Table
+       1).
+   * - Trip-point spread
+     - 9 mV sigma of offset (Table 1), not trimmed
+     - 3.9 mV sigma untrimmed, 0.74 to 0.92 mV after a 5-bit trim of the bias
+       current
+     - The published analysis (section Influence of mismatch on image quality)
+       finds the comparator's offset one part among several. The trim removes
+       it where the reset level and the photodiode are better matched.
+   * - Power-down
+     - a latch and a power-down of the comparator (section Digital pixel)
+     - a reset-dominant 3.3 V latch that clamps both stages, pulls the bias
+       line up and opens the reference branch
+     - After the trip the pixel draws 0.314 uA at ff_hot.
+   * - Counter
+     - 8 D flip-flops of the foundry's library as a ripple counter
+     - a ripple counter of nine sg13g2_dfrbp_1 behind a static clock gate,
+       with a falling-edge synchronizer of stop that shuts its own clock,
+       saturating at 255
+     - The synchronizer gives n or n + 1 for any phase of stop, and no cell
+       toggles after the trip.
+   * - Photodiode
+     - nwell/p-sub junction (section Layout design and simulation results)
+     - an 8 x 8 um n+/p-sub junction as a bench model of C_D and leakage
+     - The photodiode and its optics are outside this IP.
+
+Limits of these figures
+-----------------------
+
+Noise is not simulated: ngspice's devices are silent in transient and the
+converter is clocked. The bench photodiode's leakage is the kit model's soft
+breakdown term (about 119 pA at 1.5 V and 27 C, 440 pA at 85 C), far above a
+real photodiode's dark current, and I_D in every formula includes it. The
+level shifter is a schematic with a wire estimate. Dark-current compensation,
+a shared column bias line and per-pixel trim storage are outside this IP.
+
+The figures in this datasheet come from the CI run at commit CI_COMMIT, and
+the sweeps from the commits named in their result files. The plots are made
+by ``make plots`` (doc/plot_datasheet.py) from doc/data, whose files name the
+run that made them.

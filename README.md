@@ -30,7 +30,12 @@ Every figure comes from the last clean-clone CI run (`signoff run` on each confi
 | Trip-point shift with the 3.3 V supply, code 16 | 40 mV/V | 1.0 mV/V | 1.4 mV/V | 0.8 mV/V | extracted core | met |
 | Mean power, mid-scale conversion | 25 uW at tt | 8.75 uW (7.15 analog, 1.60 logic), code 130 | | | extracted core, gate-level counter | met |
 | Current after the trip, clock running | 0.5 uA at ff_hot | | | 0.314 uA (0.0005 vdda, 0.3135 vddd), code 252 | extracted core, gate-level counter | met |
-| Model agreement and INL | 2 LSB, 1 LSB | | | | | model not built |
+| Model against transistors, mid-scale code | 2 LSB | 0 LSB (129, 129) | 0 LSB (129, 129) | 1 LSB (128, 129) | model against extracted core | met |
+| Model best-fit INL, 32 photocurrents, codes 16 to 250 | 1 LSB | 0.49 LSB | 0.51 LSB | 0.50 LSB | model | met |
+| Mid-scale code sigma, 30 samples (stretch) | 1 LSB at tt | 1.05 LSB | | | model fed each sample's reset level and trimmed trip point | stretch, missed |
+| Counter bench around the model | 0 failures | 0 of 3617 checks | | | model and counter RTL in Verilator | met |
+| Reset test, unknown outputs | 0 bits | 0 (RTL and gate netlist) | | | Icarus | met |
+| Routed counter: violations, setup and hold slack at the slow and fast Liberty corners, 5 % derate | 0, not negative | 0, 46.67 ns, 0.0105 ns | | | stock OpenROAD flow, routed with parasitics | met |
 
 Each drawn block passes DRC (the kit's KLayout deck), LVS and extraction in its own configuration (signoff/CELL.toml, run by CI), with one row on the block alone, simulated on the block's extraction:
 
@@ -67,9 +72,23 @@ On a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
     make run     # Python environment, counter views, layouts, one whole-pixel conversion at typical
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run), and its last run on a clean clone took 21 minutes (1265 s) on 8 cores. Longer runs, outside CI, are `make crossings` (doc/crossings.rst) and `make stop-edge` (doc/stop_edge.rst, about 18 minutes).
+`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run), and its last run on a clean clone took CI_MINUTES minutes (CI_SECONDS s) on 8 cores. Longer runs, outside CI, record their results in doc/:
 
-The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, Verilator (through ngspice's vlnggen) for the counter in d_cosim, Yosys for the counter's gate netlist, Magic for the layouts, Netgen and KLayout for LVS and DRC, Python 3 with numpy, scipy and pytest (installed into .venv by make), and `signoff`, the sign-off command, which checks every drawn cell and runs every bench at every corner against the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+| Target | Result | Time on 2 cores |
+|---|---|---|
+| `make linearity` | doc/linearity_results.rst, 32 photocurrents on the extracted core at tt | 32 minutes |
+| `make lag` | doc/lag_results.rst, a lit frame after a dark and a bright one, and a dark frame after each, every corner | 8 minutes |
+| `make trim-steps` | doc/trim_steps_results.rst, the trip point at every trim code, every corner | 3 minutes |
+| `make model-curve` | doc/model_results.rst, the model's 32 frames at every corner | 8 minutes |
+| `make crossings` | doc/crossings.rst, each block's shortest bench at eight crossings of the ranges | |
+| `make stop-edge` | doc/stop_edge.rst, stop stepped across the sampling edge | 18 minutes |
+| `make flow` | the counter through the stock OpenROAD flow, in build/flow | 1 minute |
+| `make logic-bench` | the counter bench around the model, in build/logic_bench | 15 s |
+| `make plots` | the datasheet's plots from doc/data (installs matplotlib into .venv) | |
+
+The datasheet is doc/datasheet.rst, and the trim procedure doc/trim.rst.
+
+The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, Verilator (through ngspice's vlnggen) for the counter in d_cosim and for the model, Icarus Verilog for the reset test, Yosys for the counter's gate netlist, OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) for the counter's flow, Magic for the layouts, Netgen and KLayout for LVS and DRC, Python 3 with numpy, scipy and pytest (installed into .venv by make), and `signoff`, the sign-off command, which checks every drawn cell and runs every bench at every corner against the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Blocks
 
@@ -106,11 +125,26 @@ The trim code is static. Code 16 sits mid-range, each code adds about 36 nA to t
 | psr | benches/psr.sp | vtrip_shift_mv_per_v, source current at the trip |
 | power | benches/power.sp, at tt | conversion_power_uw with analog and logic apart, power_code |
 | idle | benches/idle.sp, at ff_hot | idle_current_ua with each supply apart, idle_code |
+| model | benches/model.py | mid_code_error_lsb, inl_lsb, the fitted figures, both mid-scale codes |
+| spread | benches/spread.py, one mismatch sample a run at tt | mid_code (before rounding), mid_code_rounded, the sample's trim code, V_PD0 and trip point |
+| logic_bench | benches/logic_bench.py and logic_bench.sv, no corners | failures, checks |
+| logic_reset | benches/logic_reset.py and logic_reset_tb.sv, no corners | unknown_outputs (RTL and gate netlist), checks |
+| logic_flow | benches/logic_flow.py, flow/, no corners | violations, setup_slack_ns, hold_slack_ns, gating slack, unclocked and unconstrained endpoints, cells |
 
 Every bench drives its controls through 1 kOhm with 1 ns edges, takes the reference current from an NMOS mirror with real compliance, and loads each block with the next one. The DC benches hold rst_latch high and rst_pd low, and stop with an error when a fine sweep holds no crossing. The drawn blocks' own benches are benches/pd_reset_level.sp, comparator_gain.sp, bias_mirror.sp, stop_latch_delay.sp and core_trim_range.sp. The design review and its status are in doc/design_review.rst, and the design failures met so far in doc/design_notes.rst.
 
-Two planted faults, each a patch applied by signoff to a copy, are caught in signoff/bias_mirror.toml's trim_step row: tests/faults/trim_units_swapped.patch wires two units of trim bit 3 to bit 2 in the array script (a layout slip), and tests/faults/cascode_on_vbp.patch ties the output cascode's gate to vbp in both the schematic and the layout (a circuit slip that LVS cannot see).
+Five planted faults, each a patch applied by signoff to a copy, are caught in CI:
 
-## Not built yet
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/trim_units_swapped.patch | layout: two units of trim bit 3 wired to bit 2 in the array script | bias_mirror's trim_step row |
+| tests/faults/cascode_on_vbp.patch | circuit: the output cascode's gate on vbp, in schematic and layout alike, so LVS matches | bias_mirror's trim_step row |
+| tests/faults/pixel_trim_reversed.patch | circuit: the pixel's instance of core takes the trim bits in reverse order, which codes 0 and 31 cannot show | model_agreement (the model, built from the blocks, against the whole pixel) |
+| tests/faults/pd_reset_long.patch | circuit: the reset device 4.5 um long instead of 0.45 um, which moves the model's V_PD0 against I_D | pd_reset's reset_level row |
+| tests/faults/counter_full_seven_bits.patch | logic: the saturation flag on the low seven bits | logic_bench |
 
-The real-number model and its rows, the spread bench, the counter's self-checking bench, reset test and flow (and with it design review F2), the fault that moves a model figure, the logic fault, and the longer sweeps (linearity, image lag, every trim step at every corner) are still to come. Each stands in signoff/pending with its reason.
+The model bench wires core, level shifter and counter itself, as pixel does, so that a slip in pixel's own wiring shows as a difference between the model and the whole pixel. A slip inside a block moves the model and the transistors together, so the model rows cannot catch it: with the long reset device the model follows V_PD0 to 2.19 V at tt and agrees within 0 LSB, and the reset_level row catches it instead.
+
+## Open items
+
+Nothing stands in signoff/pending. The stretch row of the mid-scale code spread is missed (1.05 LSB against 1 LSB at tt): the V_PD0 spread of the minimum-size reset device (13.4 mV sigma) sets it, and the trimmed trip point adds only 0.06 LSB.
