@@ -66,7 +66,8 @@ Pins
    * - iref
      - input
      - vdda
-     - Reference current sink of the trim mirror, about 0.5 uA
+     - Reference current of the trim mirror, about 0.5 uA, drawn out of the pin
+       by an external NMOS sink
    * - trim4 to trim0
      - input
      - vdda
@@ -101,8 +102,8 @@ count saturates at 255 (25.5 us after the opening).
 Once the latch is set it powers the comparator down: stage 1's output is
 clamped to vss, stage 2's to vdda, the bias line is pulled to vdda and the
 reference branch is opened, so neither the comparator nor iref draws current.
-No logic cell toggles after hold is set. You can read q at any time after
-done plus one clock period until the next reset.
+No logic cell toggles after hold is set. You can read q at any time from
+two clock periods after done until the next reset.
 
 .. list-table::
    :header-rows: 1
