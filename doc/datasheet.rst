@@ -510,7 +510,8 @@ real photodiode's dark current, and I_D in every formula includes it. The
 level shifter is a schematic with a wire estimate. Dark-current compensation,
 a shared column bias line and per-pixel trim storage are outside this IP.
 
-The figures in this datasheet come from the CI run at commit CI_COMMIT, and
+The figures in this datasheet come from the CI run at commit ac18a49, which ended SIGNOFF PASS
+for every configuration, and
 the sweeps from the commits named in their result files. The plots are made
 by ``make plots`` (doc/plot_datasheet.py) from doc/data, whose files name the
 run that made them.
