@@ -123,7 +123,7 @@ two clock periods after done until the next reset.
    * - Earliest trip (code 16)
      - 1.6 us after the opening
    * - Delay from the trip-point crossing to done, code 232
-     - 61 to 104 ns by trim code and corner (extracted core)
+     - 40 to 104 ns by trim code and corner (extracted core)
    * - Full scale (code 255)
      - 25.5 us after the opening
 
