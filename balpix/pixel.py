@@ -178,16 +178,22 @@ def counter_view(corner):
     return path
 
 
+def read_discharge(t, pd, read_at, vtrip, current, dark_v, dark_i):
+    """V_PD0 (V) at read_at, the Vtrip crossing (s), the mean dark current (A) up to it, and
+    C_D (F) from the discharge by the current (A) plus that dark current."""
+    v_pd0 = value_at(t, pd, read_at)
+    tripped = crossing_time(t, pd, vtrip, "falling", read_at)
+    dark = mean_along(t, pd, dark_v, dark_i, read_at, tripped)
+    c_d = discharge_capacitance(t, pd, current + dark, read_at, vtrip)
+    return v_pd0, tripped, dark, c_d
+
+
 def measure_cd(corner, counter, trim_code, vtrip, dark_v, dark_i):
     """V_PD0 (V), C_D (F) and mean dark current (A) of one frame under the test current."""
     waves, openings = simulate(corner, counter, f"cd_trim{trim_code}", trim_code, TEST_CURRENT,
                                [100 * CLOCK_PERIOD], vtrip - 0.2)
-    t, pd = waves["x"], waves["pd"]
-    read_at = openings[0] + 2e-9
-    v_pd0 = value_at(t, pd, read_at)
-    tripped = crossing_time(t, pd, vtrip, "falling", read_at)
-    dark = mean_along(t, pd, dark_v, dark_i, read_at, tripped)
-    c_d = discharge_capacitance(t, pd, TEST_CURRENT + dark, read_at, vtrip)
+    v_pd0, _, dark, c_d = read_discharge(waves["x"], waves["pd"], openings[0] + 2e-9, vtrip,
+                                         TEST_CURRENT, dark_v, dark_i)
     return v_pd0, c_d, dark
 
 
@@ -290,10 +296,8 @@ def reset_charge(corner, name, trim_code, photocurrent, vtrip, dark_v, dark_i, h
     the counter gives the whole pixel's.
     """
     t, pd, read_at = _reset_run(corner, name, trim_code, photocurrent, header, vtrip - 0.05)
-    tripped = crossing_time(t, pd, vtrip, "falling", read_at)
-    dark = mean_along(t, pd, dark_v, dark_i, read_at, tripped)
-    c_d = discharge_capacitance(t, pd, photocurrent + dark, read_at, vtrip)
-    return value_at(t, pd, read_at), c_d
+    v_pd0, _, _, c_d = read_discharge(t, pd, read_at, vtrip, photocurrent, dark_v, dark_i)
+    return v_pd0, c_d
 
 
 def single_frame(corner, counter, name, trim_code, photocurrent, window, vtrip, dark_v, dark_i):
@@ -307,15 +311,13 @@ def single_frame(corner, counter, name, trim_code, photocurrent, window, vtrip, 
                                vtrip - 0.1, blocks=True)
     t, pd = waves["x"], waves["pd"]
     read_at = openings[0] + 2e-9
-    v_pd0 = value_at(t, pd, read_at)
-    tripped = crossing_time(t, pd, vtrip, "falling", read_at)
-    dark = mean_along(t, pd, dark_v, dark_i, read_at, tripped)
+    v_pd0, tripped, dark, c_d = read_discharge(t, pd, read_at, vtrip, photocurrent, dark_v, dark_i)
     return {
         "v_pd0": v_pd0,
         "crossing": tripped - openings[0],
         "delay": trip_delay(t, pd, waves["stop"], vtrip, corner.vddd, after=read_at),
         "dark": dark,
-        "c_d": discharge_capacitance(t, pd, photocurrent + dark, read_at, vtrip),
+        "c_d": c_d,
     }
 
 
