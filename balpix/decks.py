@@ -13,7 +13,7 @@ from balpix.spicedata import read_wrdata
 # environment still points at the original tree.
 ROOT = Path.cwd()
 CLOCK_PERIOD = 100e-9
-RESET_LENGTH = 200e-9
+RESET_LENGTH = 1200e-9
 
 REFERENCE = """\
 * bench reference from its own supply, an NMOS mirror with real compliance

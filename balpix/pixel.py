@@ -14,11 +14,15 @@ from balpix.spicedata import read_wrdata
 
 FCLK = 1 / CLOCK_PERIOD
 TEST_CURRENT = 30e-9
+# The first frame opens after 2 us of reset from an operating point with the
+# supplies on. A supply ramp from 0 V stalled the simulator or crawled at
+# 1e-20 s steps at random (tt and ff_hot alike, once the reset device was
+# widened), so the ramp is left to the power and idle decks.
 RAMP = 2e-6
 
-# The whole-pixel transient crawled at 0.1 ps steps during the supply ramp at
+# The whole-pixel transient crawled at 0.1 ps steps during a supply ramp at
 # ff_hot, with x1 and vcp moving fastest. 0.01 fF on every node gives the
-# models' internal nodes some capacitance and ends it.
+# models' internal nodes some capacitance.
 OPTIONS = ".options method=gear reltol=1e-4 cshunt=1e-17"
 NODES = {"pd": "pd", "done": "done", "stop": "xpix.stop", "vbp": "xpix.xcore.vbp",
          **{f"q{bit}": f"q{bit}" for bit in range(8)}}
@@ -47,13 +51,14 @@ def first_window(code, v_pd0, vtrip):
     return max(periods, code + 2) * CLOCK_PERIOD
 
 
-def pixel_deck(corner, counter, trim_code, current, frames, stop_level, blocks=False):
-    """Supply ramp with rst high, then frames of reset and conversion.
+def pixel_deck(corner, counter, trim_code, current, frames, stop_level, blocks=False,
+               reset_length=RESET_LENGTH):
+    """Supplies on with rst high, then frames of reset and conversion.
 
     frames lists the conversion windows in whole clock periods. Reset opens
     on a rising clock edge (the clock is high from 0 to 50 ns of each
     period) and rst_n rises on the falling edge after it, so the opening
-    edge is not counted. Each later frame starts with a 200 ns reset. The
+    edge is not counted. Each later frame starts with a reset of reset_length. The
     last frame stops once pd has fallen below stop_level, well after the trip.
     current is the photocurrent (A) of every frame, or a list with one for
     each frame, which steps with 1 ns edges as each reset starts. With
@@ -62,15 +67,15 @@ def pixel_deck(corner, counter, trim_code, current, frames, stop_level, blocks=F
     vdd, vddd = corner.vdd, corner.vddd
     openings = [RAMP]
     for window in frames[:-1]:
-        openings.append(openings[-1] + window + RESET_LENGTH)
+        openings.append(openings[-1] + window + reset_length)
     stop_time = openings[-1] + frames[-1]
 
-    # rst rises with the supplies and again at each frame's end
-    rst = [(0, 0), (RAMP / 2, vdd)]
+    # rst is high from the start and again at each frame's end
+    rst = [(0, vdd)]
     rst_n = [(0, 0)]
     for index, opening in enumerate(openings):
         if index:
-            start = opening - RESET_LENGTH
+            start = opening - reset_length
             rst += [(start, 0), (start + 1e-9, vdd)]
             rst_n += [(start, vddd), (start + 1e-9, 0)]
         rst += [(opening, vdd), (opening + 1e-9, 0)]
@@ -83,7 +88,7 @@ def pixel_deck(corner, counter, trim_code, current, frames, stop_level, blocks=F
         raise ValueError(f"{len(currents)} photocurrents for {len(frames)} frames")
     steps = [(0, currents[0])]
     for opening, before, after in zip(openings[1:], currents, currents[1:]):
-        start = opening - RESET_LENGTH
+        start = opening - reset_length
         steps += [(start, before), (start + 1e-9, after)]
     photocurrent = (f"{currents[0]:.6g}" if len(set(currents)) == 1
                     else "pwl(" + " ".join(f"{t:.10g} {i:.6g}" for t, i in steps) + ")")
@@ -91,7 +96,7 @@ def pixel_deck(corner, counter, trim_code, current, frames, stop_level, blocks=F
     probes = " ".join(f"v({node})" for node in (BLOCK_NODES if blocks else NODES).values())
     pwl = lambda points: " ".join(f"{t:.10g} {v:.6g}" for t, v in points)
     trims = "\n".join(
-        f"vt{bit} s{bit} 0 pwl(0 0 {RAMP / 2:.6g} {vdd * value})\nrt{bit} s{bit} trim{bit} 1k"
+        f"vt{bit} s{bit} 0 {vdd * value}\nrt{bit} s{bit} trim{bit} 1k"
         for bit, value in zip((4, 3, 2, 1, 0), trim_bits(trim_code)))
     deck = f"""* whole-pixel conversion
 .include {corner.header}
@@ -100,9 +105,9 @@ def pixel_deck(corner, counter, trim_code, current, frames, stop_level, blocks=F
 .include {counter}
 {OPTIONS}
 
-* supplies ramp with rst high
-vdd vdda 0 pwl(0 0 {RAMP / 2:.6g} {vdd})
-vddd vddd 0 pwl(0 0 {RAMP / 2:.6g} {vddd})
+* supplies on, rst high
+vdd vdda 0 {vdd}
+vddd vddd 0 {vddd}
 {REFERENCE.format(vdd=vdd)}
 * photodiode, 8 x 8 um junction and photocurrent
 xd 0 pd dantenna w=8u l=8u
@@ -131,8 +136,10 @@ wrdata waves.txt {probes}
     return deck, openings
 
 
-def simulate(corner, counter, name, trim_code, current, frames, stop_level, blocks=False):
-    deck, openings = pixel_deck(corner, counter, trim_code, current, frames, stop_level, blocks)
+def simulate(corner, counter, name, trim_code, current, frames, stop_level, blocks=False,
+             reset_length=RESET_LENGTH):
+    deck, openings = pixel_deck(corner, counter, trim_code, current, frames, stop_level, blocks,
+                                reset_length)
     folder = corner.folder / name
     folder.mkdir(exist_ok=True)
     write_spiceinit(folder)
@@ -197,11 +204,13 @@ def measure_cd(corner, counter, trim_code, vtrip, dark_v, dark_i):
     return v_pd0, c_d, dark
 
 
-def convert(corner, counter, name, trim_code, photocurrent, frames, vtrip, dark_v, dark_i):
+def convert(corner, counter, name, trim_code, photocurrent, frames, vtrip, dark_v, dark_i,
+            reset_length=RESET_LENGTH):
     """Code and figures of the last of the frames."""
     vdd = corner.vdd
     last = photocurrent[-1] if isinstance(photocurrent, (list, tuple)) else photocurrent
-    waves, openings = simulate(corner, counter, name, trim_code, photocurrent, frames, vtrip - 0.2)
+    waves, openings = simulate(corner, counter, name, trim_code, photocurrent, frames, vtrip - 0.2,
+                               reset_length=reset_length)
     t, pd, opened = waves["x"], waves["pd"], openings[-1]
     read_at = opened + 2e-9
     done_at = crossing_time(t, waves["done"], vdd / 2, "rising", after=read_at)
@@ -218,7 +227,7 @@ def convert(corner, counter, name, trim_code, photocurrent, frames, vtrip, dark_
         "photocurrent": last,
         "crossing": tripped - opened,
         "delay": trip_delay(t, pd, waves["done"], vtrip, vdd, after=read_at),
-        "stop_reset": value_at(t, waves["stop"], opened - RESET_LENGTH / 2),
+        "stop_reset": value_at(t, waves["stop"], opened - reset_length / 2),
         "stop_done": value_at(t, waves["stop"], done_at + 20e-9),
         "recovery": t[away][-1] - opened if np.any(away) else 0.0,
     }
@@ -303,7 +312,7 @@ def reset_charge(corner, name, trim_code, photocurrent, vtrip, dark_v, dark_i, h
 def single_frame(corner, counter, name, trim_code, photocurrent, window, vtrip, dark_v, dark_i):
     """V_PD0 (V), crossing and delay to stop (s), mean dark current (A) and C_D (F) of one frame.
 
-    The frame is the first after the supply ramp, on the blocks wired by the
+    The frame is the first after the start, on the blocks wired by the
     bench. The delay runs from pd's Vtrip crossing to stop, so it carries the
     level shifter and the counter's load.
     """

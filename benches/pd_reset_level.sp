@@ -1,10 +1,10 @@
-* pd_reset_level: photodiode node just after a 200 ns soft reset
+* pd_reset_level: photodiode node just after a 1200 ns soft reset
 
 * supply
 vdd vdda 0 {vdd}
 
-* rst through 1 kOhm with 1 ns edges, high for 200 ns
-vrst rs 0 pulse(0 {vdd} 100n 1n 1n 200n 10u)
+* rst through 1 kOhm with 1 ns edges, high for 1200 ns
+vrst rs 0 pulse(0 {vdd} 100n 1n 1n 1200n 10u)
 rrst rs rst 1k
 
 * photodiode, 8 x 8 um junction and a mid-scale photocurrent
@@ -22,7 +22,7 @@ save v(pd) v(rst)
 
 * The node starts from the floor that the photocurrent pulls it to. A soft
 * reset keeps part of the previous level, so this gives the lowest V_PD0.
-tran 0.1n 400n
+tran 0.1n 1400n
 meas tran vstart_v find v(pd) at=99n
 meas tran vpd0_v find v(pd) when v(rst)=0.1 fall=1
 .endc

@@ -93,6 +93,7 @@ def main():
     print(f"vtrip_source_current_na = {source * 1e9:.6f}")
     print(f"vpd0_nominal_v = {nominal_level:.5f}")
     print(f"vpd0_sample_v = {sample_level:.5f}")
+    print(f"vpd0_sample_mv = {sample_level * 1e3:.3f}")
     print(f"mid_photocurrent_na = {mid_current * 1e9:.5f}")
     print(f"cd_ff = {c_d * 1e15:.4f}")
     print(f"delay_ns = {delay * 1e9:.3f}")

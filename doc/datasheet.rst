@@ -54,7 +54,7 @@ Pins
    * - rst
      - input
      - vdda
-     - Reset, high for 200 ns: pulls pd up, clears the latch, restores the bias
+     - Reset, high for 800 ns: pulls pd up, clears the latch, restores the bias
    * - rst_n
      - input
      - vddd
@@ -84,7 +84,7 @@ Pins
 Operation
 ---------
 
-A frame starts with rst high and rst_n low for 200 ns. The soft-reset NMOS
+A frame starts with rst high and rst_n low for 800 ns. The soft-reset NMOS
 pulls pd up to V_PD0, the reset-dominant latch is cleared and the
 comparator's bias recovers. Reset must open (rst falls) on a rising clock
 edge, and rst_n must rise on the falling edge after it, so that the opening
@@ -113,7 +113,7 @@ two clock periods after done until the next reset.
    * - Count clock
      - 10 MHz, 50 % duty cycle
    * - Reset length (rst high)
-     - 200 ns
+     - 800 ns, which holds the image lag to 0.15 LSB at code 128 at ss_cold
    * - Opening of reset
      - on a rising clk edge
    * - Release of rst_n
@@ -500,11 +500,69 @@ thresholds, bias current, supply and temperature.
      - an 8 x 8 um n+/p-sub junction as a bench model of C_D and leakage
      - The photodiode and its optics are outside this IP.
 
+Temporal noise
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the temporal noise below is an estimate, not a simulated
+figure. The noise bench (benches/noise.py, run by CI at every corner) takes
+three parts that add in power at the trip:
+
+- the comparator's input-referred noise: .noise of the extracted core at its
+  trip point at trim code 16, latch held in reset, reset device off, output
+  noise on out integrated from 10 Hz to 10 GHz and divided by the
+  low-frequency gain, so it is weighed by the comparator's own bandwidth;
+- the reset noise left on C_D by the soft reset, kT/2C;
+- the photocurrent's shot noise over the discharge, sqrt(q (V_PD0 - Vtrip) / C_D).
+
+The code noise is then n times the total over (V_PD0 - Vtrip). V_PD0 and C_D
+come from a core run under the 30 nA test current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (estimate)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator input noise, 10 Hz to 10 GHz
+     - 116 uV
+     - 106 uV
+     - 133 uV
+   * - The same above 40 kHz
+     - 108 uV
+     - 97 uV
+     - 124 uV
+   * - Reset noise, kT/2C
+     - 180 uV
+     - 166 uV
+     - 195 uV
+   * - Shot noise over the discharge
+     - 2.01 mV
+     - 1.73 mV
+     - 2.26 mV
+   * - Code sigma at code 24
+     - 0.030 LSB
+     - 0.035 LSB
+     - 0.026 LSB
+   * - Code sigma at code 128
+     - 0.160 LSB
+     - 0.188 LSB
+     - 0.140 LSB
+   * - Code sigma at code 232
+     - 0.289 LSB
+     - 0.340 LSB
+     - 0.254 LSB
+
+The pixel is limited by shot noise at every code. The comparator adds
+0.017 LSB at code 232 at tt. These figures come from ``signoff sim
+signoff/balpix.toml noise`` on the extracted core at each corner.
+
 Limits of these figures
 -----------------------
 
-Noise is not simulated: ngspice's devices are silent in transient and the
-converter is clocked. The bench photodiode's leakage is the kit model's soft
+The temporal noise is an estimate from .noise, not a simulation of the clocked
+converter (section Temporal noise). The bench photodiode's leakage is the kit model's soft
 breakdown term (about 119 pA at 1.5 V and 27 C, 440 pA at 85 C), far above a
 real photodiode's dark current, and I_D in every formula includes it. The
 level shifter is a schematic with a wire estimate. Dark-current compensation,

@@ -261,13 +261,43 @@ which under a planted fault is the original tree and not signoff's patched
 copy. balpix.decks now takes the project from the folder that the bench
 starts in, which signoff sets to the copy.
 
-The reset device sets the code spread
--------------------------------------
+The reset device set the code spread
+------------------------------------
 
-The spread bench gives a mid-scale code sigma of 1.05 LSB over 30 samples at
-tt, against the stretch goal of 1 LSB. The trimmed trip point contributes
-0.06 LSB of it. The rest is the spread of V_PD0, 13.4 mV sigma, which comes
-from the threshold mismatch of the minimum-size reset device (0.3/0.45 um).
-A larger device would reduce it in proportion to the square root of its
-area, at the cost of some V_PD0 and C_D. The binding rows do not need it, so
-the device is unchanged and the stretch row stays missed.
+The spread bench gave a mid-scale code sigma of 1.05 LSB over 30 samples at
+tt with the minimum 0.3/0.45 um reset device, against the stretch goal of
+1 LSB. The trimmed trip point contributed 0.06 LSB of it. The rest was the
+spread of V_PD0, 13.4 mV sigma, from the device's threshold mismatch. The
+device is now 1.2/0.45 um, four times the area, and the same 30 samples give
+a V_PD0 sigma of 7.08 mV and a code sigma of 0.54 LSB (spread bench at tt,
+extracted core). The V_PD0 figure is 0.08 mV over the 7 mV target, because
+about 2.6 mV of the sigma does not scale with the device's area. A
+1.6/0.45 um device would bring it to about 6.3 mV by the same split. This is
+the first recorded attempt on that target.
+
+A wider reset device does not shorten the lag
+---------------------------------------------
+
+The soft reset ends in weak inversion, where pd settles with a time constant
+C_D UT / I_D whatever the device's width, so the 1.2/0.45 um device left the
+lag where it was: 19.8 mV at ss_cold between a lit frame after a bright one
+and after a dark one with a 200 ns reset, 2 LSB in codes. The lag sweep
+(``make lag``) gives 8.5, 3.8, 1.4 and 0.5 mV at 400, 600, 800 and 1000 ns
+at ss_cold, and 0.0 to 0.4 mV at tt from 600 ns. The reset is now 800 ns in
+every bench that runs a frame, which leaves 0.15 LSB at code 128 at ss_cold.
+The reset_level row of signoff/pd_reset.toml follows the better device up to
+2.0 V, and the long-device fault still fails it (1.908 V at ss_cold).
+
+The widened reset device stalled the supply ramp
+------------------------------------------------
+
+With the 1.2/0.45 um device, whole-pixel transients that start from a supply
+ramp crawled at 1e-20 s steps (a dark frame took over 20 minutes at tt where
+it took 11 s with the old device) or stopped with a time step too small on
+vddd's branch at about 0.16 us. Which runs failed changed with the
+photocurrent and with every cshunt value from 1e-17 to 4e-15 F, and
+maxord, itl4, rshunt, gmin, xmu and abstol did not cure it. The same runs
+from an operating point with the supplies on and rst high took 6 to 60 s at
+ff_hot. The conversion, model, spread and lag benches now start that way,
+and the power and idle decks, which run the gate-level counter and did not
+stall, still start from a supply ramp with the latch in its power-up state.

@@ -1,4 +1,4 @@
-# bias_mirror layout
+# bias_mirror and trim_mirror layout
 
 # Unit array, top row first. D dummy, R reference diode, B base, 0 to 4 trim
 # bit. Every row reads the same both ways and the first and last rows are
@@ -66,6 +66,88 @@ set pins {
     x1 right 0 gate
 }
 set port_order {iref trim4 trim3 trim2 trim1 trim0 pdn x1 vbp vcp vdda vss}
+
+# trim_mirror, chosen by CELL, replaces the tables above with its own. Its
+# units all have their gates on the held vbp and the trim bits select them
+# in the drains, so each unit's drain runs down over the unit to a line of
+# its own net beside the vbp line, and no drain pad line is needed.
+set cell [expr {[info exists env(CELL)] ? $env(CELL) : "bias_mirror"}]
+set drain_band pad
+set notch 0
+if {$cell eq "trim_mirror"} {
+    set drain_band over
+
+    # The array is wider than the peripheral rows. Stop the peripheral rows,
+    # their rails and the right-hand pins at the rows' own right edge, so that
+    # core_col can stand the comparator in the corner under the array.
+    set notch 1
+
+    # Three rows of 21 positions between the end dummies. The middle row
+    # gives two positions at each end to dummies, so it holds 19 units round
+    # bit 0. The base units and bits 3 and 4 keep a quarter to a third of
+    # their units in the middle row, so a gradient curved across the rows
+    # moves them alike.
+    set array_map {
+        DB4B34B2B4B3B4B2B43B4BD
+        DDB4B3B4B1B0B1B4B3B4BDD
+        DB4B34B2B4B3B4B2B43B4BD
+    }
+    array set unit_gate {D vdda B vbp 0 vbp 1 vbp 2 vbp 3 vbp 4 vbp}
+    array set unit_drain {D vdda B ncas 0 d0 1 d1 2 d2 3 d3 4 d4}
+
+    # Peripheral rows, pins and ports as above
+    set pmos_row {
+        invp4 pmos 0.3 0.4 trim_b4 trim4 vdda
+        sw4 pmos 0.3 0.4 ncas trim_b4 d4
+        invp3 pmos 0.3 0.4 trim_b3 trim3 vdda
+        sw3 pmos 0.3 0.4 ncas trim_b3 d3
+        invp2 pmos 0.3 0.4 trim_b2 trim2 vdda
+        sw2 pmos 0.3 0.4 ncas trim_b2 d2
+        invp1 pmos 0.3 0.4 trim_b1 trim1 vdda
+        sw1 pmos 0.3 0.4 ncas trim_b1 d1
+        invp0 pmos 0.3 0.4 trim_b0 trim0 vdda
+        sw0 pmos 0.3 0.4 ncas trim_b0 d0
+        pdnp pmos 0.3 0.4 pdn_b pdn vdda
+        nand4 pmos 0.3 0.4 sample_b pdn_b vdda
+        nand3 pmos 0.3 0.4 sample_b smp vdda
+        smpp pmos 0.3 0.4 sample sample_b vdda
+        holdb pmos 0.3 0.4 vbp sample_b vbpc
+        holdcp pmos 0.3 0.4 vcp sample_b vcpc
+        off pmos 0.3 0.4 vcp pdn_b vdda
+        cas pmos 3 1 x1 vcp ncas
+    }
+
+    set nmos_row {
+        invn4 nmos 0.3 0.45 trim_b4 trim4 vss invp4
+        invn3 nmos 0.3 0.45 trim_b3 trim3 vss invp3
+        invn2 nmos 0.3 0.45 trim_b2 trim2 vss invp2
+        invn1 nmos 0.3 0.45 trim_b1 trim1 vss invp1
+        invn0 nmos 0.3 0.45 trim_b0 trim0 vss invp0
+        pdnn nmos 0.3 0.45 pdn_b pdn vss pdnp
+        nand2 nmos 0.3 0.45 nand pdn_b vss nand4
+        nand1 nmos 0.3 0.45 sample_b smp nand nand3
+        smpn nmos 0.3 0.45 sample sample_b vss smpp
+        holdcn nmos 0.3 0.45 vcp sample vcpc holdcp
+    }
+
+    set pins {
+        vbpc left 1 drain
+        vcpc left 0 drain
+        smp left 0 gate
+        trim4 left 0 gate
+        trim3 left 0 gate
+        trim2 left 0 gate
+        trim1 left 0 gate
+        trim0 left 0 gate
+        pdn right 1 gate
+        vbp right 1 drain
+        vcp right 0 gate
+        x1 right 0 gate
+    }
+    set port_order {vbpc vcpc smp trim4 trim3 trim2 trim1 trim0 pdn x1 vbp vcp vdda vss}
+} elseif {$cell ne "bias_mirror"} {
+    error "no tables for cell $cell"
+}
 
 # Pitches and clearances (um), wires 0.26 wide on a 0.5 pitch
 set unit_pitch 1.5
@@ -180,8 +262,8 @@ proc pack {segments gap} {
 }
 
 # Start from an empty cell, not from the last run's output
-file delete -force bias_mirror.mag
-load bias_mirror -silent
+file delete -force $cell.mag
+load $cell -silent
 box values 0 0 0 0
 
 # Lay out the rows, bottom first: NMOS, PMOS, then the array. Each entry is
@@ -238,7 +320,7 @@ foreach devices $rows kind $row_kind {
     }
     lappend provisional $y
 }
-puts "bias_mirror: $count devices in [llength $rows] rows"
+puts "$cell: $count devices in [llength $rows] rows"
 
 # Collect the terminals that need a track. A flat row sends its gates up to
 # the band over it and its drains and sources down to the band under it. An
@@ -265,7 +347,7 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
         } elseif {$gate ne "vdda"} {
             lappend stubs [list "$row over" $gate [lindex [terminal $name G] 0] $name G]
             if {$drain ne $gate} {
-                lappend stubs [list "$row pad" $drain [lindex [terminal $name D] 0] $name D]
+                lappend stubs [list "$row $drain_band" $drain [lindex [terminal $name D] 0] $name D]
             }
         }
     }
@@ -330,6 +412,16 @@ set cell_right [expr {$tie_right + 0.8}]
 dict for {net x} $straps { set cell_right [expr {max($cell_right, $x + 0.5)}] }
 set cell_right [snap $cell_right]
 
+# Bring the right-hand pins out at the peripheral rows' edge in a notched cell
+set pin_right $cell_right
+set peripheral_tie_right $tie_right
+if {$notch} {
+    set peripheral_tie_right [expr {$peripheral_right + 0.4}]
+    set pin_right [expr {$peripheral_tie_right + 0.8}]
+    dict for {net x} $straps { set pin_right [expr {max($pin_right, $x + 0.5)}] }
+    set pin_right [snap $pin_right]
+}
+
 # Make one segment for each net in each band, from its terminals to its
 # strap and, for a pin, to the cell edge, and pack each band's segments
 set track_count {}
@@ -356,7 +448,7 @@ foreach band $bands {
         set right [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}]
         set rank -1
         if {[dict exists $pin_band $net] && [dict get $pin_band $net] eq $band} {
-            if {[dict get $pin_edge $net] eq "left"} { set left 0 } else { set right $cell_right }
+            if {[dict get $pin_edge $net] eq "left"} { set left 0 } else { set right $pin_right }
             set rank [dict get $pin_rank $net]
             if {[lindex $band 1] eq "gate"} { set rank [expr {100 - $rank}] }
         }
@@ -479,8 +571,12 @@ for {set row 2} {$row < [llength $rows]} {incr row} {
         if {$drain eq $gate} {
             rect metal1 [expr {$drain_x - 0.23}] [expr {$drain_y - 0.29}] [expr {$gate_x + 0.08}] [expr {$drain_y + 0.13}]
         } else {
-            set end [track "$row pad" $drain]
+            set end [track "$row $drain_band" $drain]
             via via1 $drain_x $end
+            if {$drain_band eq "over"} {
+                rect metal1 [expr {$drain_x - $half_wire}] [expr {$end - $via_reach}] \
+                    [expr {$drain_x + $half_wire}] $drain_y
+            }
         }
         if {$gate eq "vdda"} {
             rect metal1 [expr {$source_x - 0.23}] [expr {$source_y - 0.13}] [expr {$gate_x + 0.08}] [expr {$source_y + 0.29}]
@@ -523,36 +619,45 @@ for {set index 0} {$index < [llength $tie_y]} {incr index} {
         set diffusion hvnsd
         set contact hvnsc
     }
-    rect $diffusion $tie_left [expr {$y - 0.15}] $tie_right [expr {$y + 0.15}]
-    rect $contact [expr {$tie_left + 0.07}] [expr {$y - 0.08}] [expr {$tie_right - 0.07}] [expr {$y + 0.08}]
-    rect metal1 $spine_left [expr {$y - $half_wire}] $tie_right [expr {$y + $half_wire}]
+    # The first two ties serve the peripheral rows only
+    set right [expr {$index < 2 ? $peripheral_tie_right : $tie_right}]
+    rect $diffusion $tie_left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    rect $contact [expr {$tie_left + 0.07}] [expr {$y - 0.08}] [expr {$right - 0.07}] [expr {$y + 0.08}]
+    rect metal1 $spine_left [expr {$y - $half_wire}] $right [expr {$y + $half_wire}]
 }
 set rail_middle [lindex $tie_y end]
-rect metal1 0 0 $cell_right $vss_rail
-rect metal2 0 0 $cell_right $vss_rail
-rect via1 0.4 [expr {$vss_rail / 2.0 - 0.1}] [expr {$cell_right - 0.4}] [expr {$vss_rail / 2.0 + 0.1}]
+rect metal1 0 0 $pin_right $vss_rail
+rect metal2 0 0 $pin_right $vss_rail
+rect via1 0.4 [expr {$vss_rail / 2.0 - 0.1}] [expr {$pin_right - 0.4}] [expr {$vss_rail / 2.0 + 0.1}]
 rect metal1 0 $rail_bottom $cell_right $cell_top
 rect metal2 0 $rail_bottom $cell_right $cell_top
 rect via1 0.4 [expr {$rail_middle - 0.1}] [expr {$cell_right - 0.4}] [expr {$rail_middle + 0.1}]
 rect metal1 $spine_left [expr {[lindex $tie_y 1] - $half_wire}] $spine_right $cell_top
 
 # Cover the PMOS row, the array and the vdda ties with n-well
-rect nwell [expr {$tie_left - 0.62}] [expr {[lindex $tie_y 1] - 0.77}] \
-    [expr {$tie_right + 0.62}] $cell_top
+if {$notch} {
+    rect nwell [expr {$tie_left - 0.62}] [expr {[lindex $tie_y 1] - 0.77}] \
+        [expr {$peripheral_tie_right + 0.62}] [lindex $tie_y 2]
+    rect nwell [expr {$tie_left - 0.62}] [expr {[lindex $tie_y 2] - 0.77}] \
+        [expr {$tie_right + 0.62}] $cell_top
+} else {
+    rect nwell [expr {$tie_left - 0.62}] [expr {[lindex $tie_y 1] - 0.77}] \
+        [expr {$tie_right + 0.62}] $cell_top
+}
 
 # Label the ports in schematic order
 foreach net $port_order {
     if {$net eq "vdda"} {
         box values [um 0] [um $rail_bottom] [um $cell_right] [um $cell_top]
     } elseif {$net eq "vss"} {
-        box values [um 0] [um 0] [um $cell_right] [um $vss_rail]
+        box values [um 0] [um 0] [um $pin_right] [um $vss_rail]
     } else {
         set band [dict get $pin_band $net]
         set y [track $band $net]
         if {[dict get $pin_edge $net] eq "left"} {
             set x 0
         } else {
-            set x [expr {$cell_right - 0.26}]
+            set x [expr {$pin_right - 0.26}]
         }
         box values [um $x] [um [expr {$y - $half_wire}]] [um [expr {$x + 0.26}]] [um [expr {$y + $half_wire}]]
     }
@@ -565,8 +670,8 @@ foreach net $port_order {
 
 # Write the cell and its devices
 select top cell
-puts "bias_mirror: [box values] (um)"
+puts "$cell: [box values] (um)"
 cellname delete (UNNAMED)
 writeall force
-gds write bias_mirror
+gds write $cell
 quit -noprompt

@@ -1,4 +1,4 @@
-# core layout
+# core and core_col layout
 
 # Draw a rectangle of one layer, coordinates in um
 proc rect {layer x1 y1 x2 y2} {
@@ -56,15 +56,32 @@ proc tag {name layer box {port 0}} {
     if {$port} { port make }
 }
 
+# Pick the cell from CELL. core_col takes trim_mirror, with the column
+# lines and smp in place of iref, and is otherwise drawn as core.
+set cell [expr {[info exists env(CELL)] ? $env(CELL) : "core"}]
+if {$cell eq "core"} {
+    set mirror bias_mirror
+    set mirror_ports {iref trim4 trim3 trim2 trim1 trim0}
+} elseif {$cell eq "core_col"} {
+    set mirror trim_mirror
+    set mirror_ports {smp vbpc vcpc trim4 trim3 trim2 trim1 trim0}
+} else {
+    error "no floorplan for cell $cell"
+}
+
 # Start from an empty cell and read the blocks from this folder
-file delete -force core.mag
-load core -silent
+file delete -force $cell.mag
+load $cell -silent
 cellname delete (UNNAMED)
 
-# Place bias_mirror at the origin and the comparator across a routing
+# Place the mirror at the origin and the comparator across a routing
 # channel to its right, so that both sets of x1, vcp and vbp pins face it.
+# The channel starts at the mirror's right-hand pins, not at its outline,
+# because trim_mirror brings them out short of its wider array and so
+# leaves room for the comparator under the array.
 set channel 1.9
-lassign [place xbias bias_mirror 0 0 0] - - bias_right
+place xbias $mirror 0 0 0
+lassign [pin xbias x1] - - bias_right
 lassign [place xcomp comparator 0 [expr {$bias_right + $channel}] 0] comp_left - comp_right comp_top
 
 # Turn pd_reset and stop_latch by 180 and stand them on the comparator, so
@@ -163,7 +180,7 @@ rect metal1 $vss_left $reset_vss_bottom $reset_left $reset_vss_top
 rect metal1 $vss_left $latch_vss_bottom $latch_left $latch_vss_top
 
 # Join vdda from the comparator and latch rails up the right side to the
-# bias_mirror's top rail, which runs on to the core's right edge
+# mirror's top rail, which runs on to the cell's right edge
 lassign [pin xcomp vdda] - vdda_bottom
 lassign [pin xlatch vdda] - - - latch_vdda_top
 lassign [pin xbias vdda] - rail_bottom - rail_top
@@ -178,7 +195,7 @@ rect metal1 $bias_right $rail_bottom $core_right $rail_top
 tag pd metal2 [pin xreset pd] 1
 tag rst_pd metal2 [pin xreset rst] 1
 tag rst_latch metal2 [pin xlatch rst] 1
-foreach name {iref trim4 trim3 trim2 trim1 trim0} {
+foreach name $mirror_ports {
     tag $name metal2 [pin xbias $name] 1
 }
 tag done metal2 [pin xlatch done] 1
@@ -193,10 +210,10 @@ tag vcp metal2 [list [expr {$jog - $half}] $py(xbias.vcp) [expr {$jog + $half}] 
 tag out metal2 [list [expr {$out_column - 0.16}] $py(xcomp.out) [expr {$out_column + 0.16}] $py(xlatch.set_n)]
 tag pdn metal3 [list [expr {$pdn_column - 0.15}] $py(xcomp.pdn) [expr {$pdn_column + 0.15}] $pdn_track]
 
-# Write only the core cell, so the blocks' files stay as they were built,
+# Write only the top cell, so the blocks' files stay as they were built,
 # and the whole hierarchy to GDS
 select top cell
-puts "core: [box values] (um)"
-save core
-gds write core
+puts "$cell: [box values] (um)"
+save $cell
+gds write $cell
 quit -noprompt

@@ -15,8 +15,8 @@ set plain {nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 
 # Placement
 #   name  device        w    l     origin x  y    turn  left  right  gate
-#   xm1   sg13_hv_nmos  0.3  0.45  1.3       1.7  0     vdda  pd     rst
-device xm1 sg13_hv_nmos 1.3 1.7 0 w 0.3 l 0.45 {*}$plain
+#   xm1   sg13_hv_nmos  1.2  0.45  1.3       2.15 0     vdda  pd     rst
+device xm1 sg13_hv_nmos 1.3 2.15 0 w 1.2 l 0.45 {*}$plain
 
 # Tie the substrate under the vss rail
 rect hvpsd 0.5 0.27 2.1 0.59
@@ -24,22 +24,23 @@ rect hvpsc 0.58 0.35 2.02 0.51
 
 # Tie the drain to vdda around the left of the gate contact
 rect metal1 0.3 1.525 1.015 1.685
-rect metal1 0.3 1.525 0.56 3.0
+rect metal1 0.3 1.525 0.56 3.9
 
 # Take the gate to the rst pin on Metal2 at the left edge
-rect metal1 1.1 1.895 1.5 2.35
-rect via1 1.19 2.075 1.41 2.295
-rect metal2 0.4 2.025 1.46 2.345
+rect metal1 1.1 2.795 1.5 3.25
+rect via1 1.19 2.975 1.41 3.195
+rect metal2 0.4 2.925 1.46 3.245
 
-# Take the source to the pd pin on Metal2 at the right edge
-rect metal1 1.585 1.485 2.41 1.725
-rect via1 2.14 1.495 2.36 1.715
-rect metal2 2.09 1.445 2.2 1.765
+# Take the source to the pd pin on Metal2 at the right edge, 1.955 um
+# under the top as before the device was widened, so core's wiring holds
+rect metal1 1.585 2.385 2.41 2.625
+rect via1 2.14 2.395 2.36 2.615
+rect metal2 2.09 2.345 2.2 2.665
 
 # Label the ports in the schematic's order
-pin pd metal2 2.2 1.445 2.6 1.765
-pin rst metal2 0 2.025 0.4 2.345
-pin vdda metal1 0 2.92 2.6 3.4
+pin pd metal2 2.2 2.345 2.6 2.665
+pin rst metal2 0 2.925 0.4 3.245
+pin vdda metal1 0 3.82 2.6 4.3
 pin vss metal1 0 0 2.6 0.57
 
 # Write the cell and its GDS
