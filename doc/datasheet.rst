@@ -54,7 +54,7 @@ Pins
    * - rst
      - input
      - vdda
-     - Reset, high for 800 ns: pulls pd up, clears the latch, restores the bias
+     - Reset, high for 1.2 us: pulls pd up, clears the latch, restores the bias
    * - rst_n
      - input
      - vddd
@@ -84,7 +84,7 @@ Pins
 Operation
 ---------
 
-A frame starts with rst high and rst_n low for 800 ns. The soft-reset NMOS
+A frame starts with rst high and rst_n low for 1.2 us. The soft-reset NMOS
 pulls pd up to V_PD0, the reset-dominant latch is cleared and the
 comparator's bias recovers. Reset must open (rst falls) on a rising clock
 edge, and rst_n must rise on the falling edge after it, so that the opening
@@ -113,7 +113,7 @@ two clock periods after done until the next reset.
    * - Count clock
      - 10 MHz, 50 % duty cycle
    * - Reset length (rst high)
-     - 800 ns, which holds the image lag to 0.15 LSB at code 128 at ss_cold
+     - 1.2 us, which holds the image lag to 0.53 LSB at code 128 at ss_cold
    * - Opening of reset
      - on a rising clk edge
    * - Release of rst_n

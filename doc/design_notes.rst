@@ -280,13 +280,19 @@ A wider reset device does not shorten the lag
 
 The soft reset ends in weak inversion, where pd settles with a time constant
 C_D UT / I_D whatever the device's width, so the 1.2/0.45 um device left the
-lag where it was: 19.8 mV at ss_cold between a lit frame after a bright one
-and after a dark one with a 200 ns reset, 2 LSB in codes. The lag sweep
-(``make lag``) gives 8.5, 3.8, 1.4 and 0.5 mV at 400, 600, 800 and 1000 ns
-at ss_cold, and 0.0 to 0.4 mV at tt from 600 ns. The reset is now 800 ns in
-every bench that runs a frame, which leaves 0.15 LSB at code 128 at ss_cold.
-The reset_level row of signoff/pd_reset.toml follows the better device up to
-2.0 V, and the long-device fault still fails it (1.908 V at ss_cold).
+lag where it was. A lit frame (code 128) after a dark one starts from a pd
+that the soft reset cannot pull down, and after a bright one from a pd near
+0.3 V. The lag sweep (``make lag``, frames from an operating point with rst
+high, so the dark pixel has been dark for long) gives V_PD0 differences at
+ss_cold of 80, 54, 35, 20, 10, 5.0 and 1.5 mV at reset lengths of 200, 400,
+600, 800, 1000, 1200 and 1500 ns, against about 9.3 mV a code. A first sweep
+from a supply ramp gave 1.4 mV at 800 ns, because the ramp's single reset
+left the dark pixel lower than a long dark history does, and the hand
+estimate of 0.6 to 0.8 us was fitted to that case. The reset is now 1.2 us in
+every bench that runs a frame, which leaves 0.53 LSB at ss_cold and under
+0.01 LSB at tt and ff_hot. The reset_level row of signoff/pd_reset.toml
+follows the better device up to 2.0 V, and the long-device fault still fails
+it (1.908 V at ss_cold).
 
 The widened reset device stalled the supply ramp
 ------------------------------------------------

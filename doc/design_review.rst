@@ -182,3 +182,67 @@ Findings on the first cut and the counter change
        sampling edge at n = 127 and 128 on the gate netlist at ss_cold and
        ff_hot, 228 runs, only n or n + 1 seen (doc/stop_edge.rst).
      - covered
+
+Findings on the reset device, the noise estimate and the column mode
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The soft reset settles with a time constant C_D UT / I_D whatever the
+       reset device's width, so a 1.2/0.45 um device still leaves 2 to 3 LSB
+       of lag at ss_cold with a 200 ns reset.
+     - high
+     - The device is widened for the V_PD0 spread only. The reset length is
+       1.2 us, from the lag sweep, in every bench that runs a frame and in
+       the datasheet's pin timing.
+     - ``make lag`` at every corner over reset lengths of 200 to 1500 ns
+       (doc/lag_results.rst).
+     - covered, met (0.53 LSB at ss_cold, 0.00 at tt and ff_hot)
+   * - M2
+     - A highlight that trips inside the sample window, or a pixel whose
+       latch is still set, pulls vcpc to vdda through its power-down pull-up
+       and starves every cascode in the column.
+     - high
+     - Each pixel samples only while rst is high (smp tied to rst in
+       pixel_col), and the hold switches close on smp AND NOT pdn, so a set
+       latch never joins the lines.
+     - column bench: a pixel at about 1 uA and one at code 15 beside a dim
+       pixel, and a frame that starts with their latches still set.
+     - @M2@
+   * - M3
+     - bias_mirror's five gate switches leak 60 to 120 pA onto a held vbp at
+       ff_hot, a droop of 3 to 9 mV over 25.5 us.
+     - high
+     - trim_mirror keeps every unit gate and only the hold switch on the held
+       vbp and selects its units by switches in the drains.
+     - column_droop deck at ff_hot, trim codes 0 and 31; the column fault
+       puts one trim bit's gate switch back on the held node.
+     - @M3@
+   * - M4
+     - After power-up or a pause the held nodes start at vdda, and a 200 ns
+       sample cannot recover them.
+     - medium
+     - The column's reset covers the whole recovery from vdda at ss_cold, and
+       the datasheet states it.
+     - column_bias's settling row; column bench, first frame from held nodes
+       at vdda, settling printed.
+     - @M4@
+   * - M5
+     - The column's vdda drop during the sample is frozen into every pixel's
+       bias.
+     - medium
+     - The sample is taken during reset, when every pixel draws its
+       on-current whatever the scene, so the drop is the same each frame and
+       is trimmed out.
+     - column bench with the rail's resistance: the far pixel's drop during
+       the sample and the crosstalk of bright against dark neighbours.
+     - @M5@
