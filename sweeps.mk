@@ -23,3 +23,8 @@ plots: setup
 .PHONY: model-curve
 model-curve: setup logic layout
 	$(PYTHON) benches/sweeps.py model
+
+# The column configuration, every corner, outside CI
+.PHONY: column
+column: setup logic layout
+	signoff run benches/column.toml

@@ -1,0 +1,252 @@
+# Column measurement tests
+
+import numpy as np
+import pytest
+
+import balpix.column as column
+from balpix import MeasurementError
+from balpix.column import (Drawn, LoadGroup, column_deck, excursion, held_offset, idle_window,
+                           light_off_time, load_subcircuit, openings, settle_time, trip_level,
+                           window_mean, wire_per_pitch, worst)
+
+
+def test_wire_follows_the_resistor_corner():
+    typical = wire_per_pitch(".lib cornerRES.lib res_typ\n")
+    slow = wire_per_pitch(".lib cornerRES.lib res_wcs\n")
+    print(f"rail {typical['rail_r']:.3f} ohm, line {typical['line_r']:.3f} ohm a pitch")
+    assert typical["rail_r"] == pytest.approx(0.088 * 35.6)
+    assert typical["line_r"] == pytest.approx(0.088 * 35.6 / 0.3)
+    assert slow["rail_r"] == pytest.approx(0.103 * 35.6)
+    assert typical["line_c"] == pytest.approx(0.16e-15 * 35.6)
+
+
+def test_wire_needs_a_resistor_corner():
+    with pytest.raises(MeasurementError):
+        wire_per_pitch(".lib cornerMOShv.lib mos_tt\n")
+
+
+def test_openings_follow_the_frames():
+    opened = openings([26e-6, 29e-6], 5e-6, start=1.5e-6)
+    assert opened == pytest.approx([6.5e-6, 37.5e-6])
+    with pytest.raises(ValueError):
+        openings([26.05e-6, 29e-6], 5e-6, start=1.5e-6)
+
+
+def test_light_goes_off_at_the_level():
+    # 64 fF from 2.3 V to 0.3 V at 100 nA takes 1.28 us
+    assert light_off_time(2.3, 64e-15, 100e-9) == pytest.approx(1.28e-6)
+    with pytest.raises(MeasurementError):
+        light_off_time(0.2, 64e-15, 100e-9)
+    with pytest.raises(ValueError):
+        light_off_time(2.3, 64e-15, 0.0)
+
+
+def test_held_offset_keeps_its_sign():
+    t = np.linspace(0, 10e-6, 101)
+    held = 2.5 + 1e-3 * np.exp(-t / 1e-6)
+    offset = held_offset(t, held, 2.5, 2e-6)
+    print(f"held offset {offset * 1e3:.4f} mV")
+    assert offset == pytest.approx(1e-3 * np.exp(-2.0), rel=1e-3)
+    assert held_offset(t, held, 2.501, 2e-6) < 0
+    with pytest.raises(MeasurementError):
+        held_offset(t, held, 2.5, 11e-6)
+
+
+def test_trip_level_reads_pd_when_out_falls():
+    # pd falls 1 V/us from 2.4 V; out falls through 1.65 V at 1.6 us
+    t = np.linspace(0, 3e-6, 3001)
+    pd = 2.4 - 1e6 * t
+    out = np.where(t < 1.6e-6, 3.3, 0.0)
+    level = trip_level(t, pd, out, 3.3, 0.1e-6)
+    print(f"trip level {level:.4f} V")
+    assert level == pytest.approx(0.8, abs=1e-3)
+
+
+def test_trip_level_ignores_a_rising_out():
+    t = np.linspace(0, 3e-6, 3001)
+    pd = 2.4 - 1e6 * t
+    with pytest.raises(MeasurementError):
+        trip_level(t, pd, np.where(t < 1.6e-6, 0.0, 3.3), 3.3, 0.1e-6)
+
+
+def test_trip_level_starts_after_the_given_time():
+    t = np.linspace(0, 4e-6, 4001)
+    pd = 2.4 - 0.5e6 * t
+    out = np.where((t < 1e-6) | ((t > 2e-6) & (t < 3e-6)), 3.3, 0.0)
+    assert trip_level(t, pd, out, 3.3, 0.0) == pytest.approx(1.9, abs=1e-3)
+    assert trip_level(t, pd, out, 3.3, 2.5e-6) == pytest.approx(0.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_excursion_finds_the_peak_in_either_order(early):
+    t = np.linspace(0, 10e-6, 1001)
+    first, second = (0.2, 0.05) if early else (0.05, 0.2)
+    v = 1.4 + first * np.exp(-((t - 2e-6) / 0.2e-6) ** 2) + second * np.exp(-((t - 7e-6) / 0.2e-6) ** 2)
+    assert excursion(t, v, 1.4, 0.0, 10e-6) == pytest.approx(0.2, abs=1e-4)
+    assert excursion(t, v, 1.4, 4e-6, 10e-6) == pytest.approx(second, abs=1e-4)
+
+
+def test_excursion_below_the_settled_value_is_negative():
+    t = np.linspace(0, 1e-6, 101)
+    assert excursion(t, np.full_like(t, 1.39), 1.4, 0.0, 1e-6) == pytest.approx(-0.01)
+    with pytest.raises(MeasurementError):
+        excursion(t, np.full_like(t, 1.39), 1.4, 0.5e-6, 2e-6)
+
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0, 10e-6, 11)
+    y = 1e6 * t
+    assert window_mean(t, y, 2e-6, 6e-6) == pytest.approx(4.0)
+    assert window_mean(t, y, 2.5e-6, 3.5e-6) == pytest.approx(3.0)
+
+
+def test_window_mean_refuses_bad_input():
+    t = np.linspace(0, 10e-6, 11)
+    y = np.ones_like(t)
+    y[5] = np.nan
+    with pytest.raises(MeasurementError):
+        window_mean(t, y, 2e-6, 6e-6)
+    with pytest.raises(MeasurementError):
+        window_mean(t, np.ones_like(t), 6e-6, 2e-6)
+
+
+def test_idle_window_starts_on_a_rising_edge():
+    start, stop = idle_window(3.23e-6)
+    assert (start, stop) == pytest.approx((5.3e-6, 6.3e-6))
+    start, _ = idle_window(3.3e-6)
+    assert start == pytest.approx(5.3e-6)
+
+
+@pytest.mark.parametrize("values", [[0.4, -1.2, 0.9], [0.9, -1.2, 0.4]])
+def test_worst_takes_the_largest_magnitude(values):
+    assert worst(values) == pytest.approx(1.2)
+
+
+def test_worst_refuses_empty_or_garbled_values():
+    with pytest.raises(MeasurementError):
+        worst([])
+    with pytest.raises(MeasurementError):
+        worst([0.1, float("nan")])
+
+
+def test_load_scales_with_its_pixels():
+    text = load_subcircuit(15)
+    print(text.splitlines()[0])
+    assert "xon ncas vbp vdda vdda sg13_hv_pmos w=414u ng=690 l=4u" in text
+    assert "xgate vdda vbp vdda vdda sg13_hv_pmos w=207u ng=345 l=4u" in text
+    assert "xholdb vbp sample_b vbpc vdda sg13_hv_pmos w=4.5u ng=15 l=0.4u" in text
+
+
+def test_counter_copies_rename_every_model(tmp_path, monkeypatch):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build/counter_cosim.so").write_bytes(b"library")
+    (tmp_path / "circuits").mkdir()
+    source = (column.ROOT / "circuits/counter_cosim.sp").read_text()
+    (tmp_path / "circuits/counter_cosim.sp").write_text(source)
+    monkeypatch.setattr(column, "ROOT", tmp_path)
+    text = column.counter_copies(tmp_path, 2).read_text()
+    assert ".subckt counter_2 " in text and ".ends counter_2" in text
+    assert f'simulation="{tmp_path}/counter_2.so" irreversible=2' in text
+    assert "alogic [dclk drst dstop] [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] logic_1" in text
+    assert (tmp_path / "counter_1.so").read_bytes() == b"library"
+
+
+def test_counter_copies_refuse_an_unknown_counter(tmp_path, monkeypatch):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build/counter_cosim.so").write_bytes(b"library")
+    (tmp_path / "circuits").mkdir()
+    source = (column.ROOT / "circuits/counter_cosim.sp").read_text()
+    (tmp_path / "circuits/counter_cosim.sp").write_text(source.replace(" logic\n", " logic2\n"))
+    monkeypatch.setattr(column, "ROOT", tmp_path)
+    with pytest.raises(MeasurementError):
+        column.counter_copies(tmp_path, 1)
+
+
+def test_pixel_copies_need_one_counter(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits/pixel_col.sp").write_text(
+        ".subckt pixel_col a b\nxcore a b core_col\n.ends pixel_col\n")
+    monkeypatch.setattr(column, "ROOT", tmp_path)
+    with pytest.raises(MeasurementError):
+        column.pixel_copies(tmp_path, 2)
+
+
+class Corner:
+    header = "header.spice"
+    netlist = "cells.spice"
+    vdd = 3.3
+    vddd = 1.2
+
+
+def test_deck_lights_and_trips_each_frame():
+    pixel = Drawn("dim", 63, 0, [4e-9, 5e-9], [1e-6, None])
+    group = LoadGroup(15, 8, [1.2e-6, None])
+    deck, opened = column_deck(Corner(), ".lib cornerRES.lib res_typ\n", [pixel], [group],
+                               [2e-6, 3e-6], "pixels.sp", "counters.sp")
+    print(f"openings {opened}")
+    assert opened == pytest.approx([6.5e-6, 13.5e-6])
+    light = next(line for line in deck.splitlines() if line.startswith("iph_dim"))
+    assert "pwl(0 0 1.5e-06 0 1.501e-06 4e-09 7.5e-06 4e-09 7.501e-06 0 8.5e-06 0 8.501e-06 5e-09)" in light
+    trips = next(line for line in deck.splitlines() if line.startswith("vpdn1"))
+    assert "pwl(0 0 7.7e-06 0 7.701e-06 3.3 8.502e-06 3.3 8.503e-06 0)" in trips
+    assert "xdim vdda_dim vddd 0 pd_dim rst rst_n clk vbpc63 vcpc63" in deck
+    assert "rrail63 rail8 rail63 172.3" in deck
+
+
+def test_deck_refuses_two_pixels_in_one_place():
+    pixels = [Drawn("dim", 63, 0, [1e-9]), Drawn("low", 63, 31, [1e-8])]
+    with pytest.raises(ValueError):
+        column_deck(Corner(), ".lib cornerRES.lib res_typ\n", pixels, [], [2e-6], "p.sp", "c.sp")
+
+
+def test_settle_time_of_an_exponential():
+    # 100 mV decaying with 0.5 us enters a 0.5 mV band after 0.5 us ln(200)
+    t = np.linspace(0, 10e-6, 100001)
+    v = 2.5 + 0.1 * np.exp(-(t - 1e-6).clip(0) / 0.5e-6)
+    settled = settle_time(t, v, 2.5, 1e-6, 9e-6, 0.5e-3)
+    print(f"settled after {settled * 1e6:.4f} us")
+    assert settled == pytest.approx(0.5e-6 * np.log(200), rel=1e-3)
+    assert settle_time(t, v, 2.5, 8e-6, 9e-6, 0.5e-3) == 0.0
+
+
+def test_settle_time_from_below_and_unsettled():
+    t = np.linspace(0, 10e-6, 10001)
+    v = 2.5 - 0.1 * np.exp(-t / 1e-6)
+    assert settle_time(t, v, 2.5, 0.0, 10e-6, 0.5e-3) == pytest.approx(1e-6 * np.log(200), rel=1e-3)
+    assert settle_time(t, v, 2.6, 0.0, 10e-6, 0.5e-3) == pytest.approx(10e-6)
+
+
+def test_merge_joins_identical_kit_devices_only():
+    netlist = """.subckt array a b vdda
+X0 a b vdda vdda sg13_hv_pmos ad=0.1p w=0.6u l=4u
+X1 a b vdda vdda sg13_hv_pmos ad=0.1p w=0.6u l=4u
+X2 a b vdda vdda sg13_hv_pmos ad=0.2p w=0.6u l=4u
+X3 a b vdda vdda sg13_hv_pmos ad=0.1p
++ w=0.6u l=4u
+xsub a b vdda leaf
+xsub2 a b vdda leaf
+Cw0 a b 1f
+.ends array
+.subckt other a b vdda
+X0 a b vdda vdda sg13_hv_pmos ad=0.1p w=0.6u l=4u
+.ends other
+"""
+    merged = column.merge_parallel(netlist).splitlines()
+    print("\n".join(merged))
+    assert "X0 a b vdda vdda sg13_hv_pmos ad=0.1p w=0.6u l=4u m=3" in merged
+    assert "X2 a b vdda vdda sg13_hv_pmos ad=0.2p w=0.6u l=4u" in merged
+    assert "xsub a b vdda leaf" in merged and "xsub2 a b vdda leaf" in merged
+    assert merged.count("X0 a b vdda vdda sg13_hv_pmos ad=0.1p w=0.6u l=4u") == 1
+    assert "Cw0 a b 1f" in merged
+
+
+def test_merge_keeps_a_multiplier_that_is_there():
+    netlist = ".subckt a x\nX0 x x 0 0 sg13_hv_nmos w=1u l=1u m=2\nX1 x x 0 0 sg13_hv_nmos w=1u l=1u m=2\n.ends a\n"
+    assert column.merge_parallel(netlist).count("m=2") == 2
+
+
+def test_merge_refuses_a_broken_netlist():
+    with pytest.raises(MeasurementError):
+        column.merge_parallel(".subckt a x\nX0 x x 0 0 sg13_hv_nmos w=1u l=1u\n")
+    with pytest.raises(MeasurementError):
+        column.merge_parallel(".ends a\n")
