@@ -558,6 +558,63 @@ The pixel is limited by shot noise at every code. The comparator adds
 0.017 LSB at code 232 at tt. These figures come from ``signoff sim
 signoff/balpix.toml noise`` on the extracted core at each corner.
 
+Column mode
+-----------
+
+In column mode the pixels of a column share one pair of bias lines. One
+column_bias at the column's foot turns a 16 uA reference into vbpc and vcpc
+while smp is high, and each pixel_col samples the lines onto its own gates
+while rst is high and its latch is clear, then holds them through the
+conversion. Choose column mode where the per-pixel reference branch (0.5 uA
+from iref in every pixel during its conversion) and its 14 reference units
+cost too much power or area. Choose the per-pixel assembly where the frame
+cannot spare the longer reset, or where pixels must not share a reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin of pixel_col
+     - Supply
+     - Function
+   * - vbpc, vcpc
+     - vdda
+     - Column bias lines from column_bias, sampled while rst is high
+   * - rst
+     - vdda
+     - Reset and sample: high for 5 us in column mode, which also drives
+       column_bias's smp
+   * - others
+     -
+     - As pixel, with vbpc and vcpc in place of iref
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column timing and figure
+     - Value
+   * - Reset and sample length (rst and smp high)
+     - 5 us
+   * - Line settling from held nodes at vdda, within 0.5 mV
+     - 2.51 us (tt), 2.52 us (ss_cold), 2.57 us (ff_hot), column_bias's
+       row on its extraction with a 64-pixel gate load
+   * - First frame to discard
+     - none, since the reset covers the recovery from vdda
+   * - Column reference, while smp is high
+     - 16 uA
+   * - Mean power a pixel, mid-scale conversion, with 1/64 of column_bias
+     - 7.34 uW at tt (7.01 uW pixel, 1/64 of 20.9 uW column), column
+       power deck with core_col as schematic and column_bias extracted
+   * - Area
+     - core_col 1839.1 um2 (51.69 x 35.58 um), column_bias 4992 um2
+       (78 um2 a pixel), against core's 2385.1 um2
+
+The trip range of core_col is 75.1 mV at tt, 70.1 mV at ss_cold and 82.8 mV
+at ff_hot (its own row on its extraction, lines from a bench branch), as
+core's. The column's rows (conversion in the column, settling, crosstalk,
+held-vbp droop, trimmed sigma, power and idle current) are in
+benches/column.toml and run by ``make column``, outside CI. They have not
+yet passed at every corner, and no figure of them is stated here.
+
 Limits of these figures
 -----------------------
 
@@ -565,11 +622,21 @@ The temporal noise is an estimate from .noise, not a simulation of the clocked
 converter (section Temporal noise). The bench photodiode's leakage is the kit model's soft
 breakdown term (about 119 pA at 1.5 V and 27 C, 440 pA at 85 C), far above a
 real photodiode's dark current, and I_D in every formula includes it. The
-level shifter is a schematic with a wire estimate. Dark-current compensation,
-a shared column bias line and per-pixel trim storage are outside this IP.
+level shifter is a schematic with a wire estimate. Dark-current compensation
+and per-pixel trim storage are outside this IP.
 
-The figures in this datasheet come from the CI run at commit ac18a49, which ended SIGNOFF PASS
-for every configuration, and
-the sweeps from the commits named in their result files. The plots are made
+The sections from Specification to Power and Changes carry the figures of
+the CI run at commit ac18a49, which ended SIGNOFF PASS for every
+configuration, with the 0.3/0.45 um reset device and a 200 ns reset. The
+reset device is now 1.2/0.45 um and the reset 1.2 us, and the CI run at
+commit a894638 (SIGNOFF PASS for every configuration) moved some of them:
+the conversion error is 1.10, 1.56 and 0.64 LSB at tt, ss_cold and ff_hot,
+the model's INL 0.71, 0.74 and 0.82 LSB, the idle current 0.358 uA at code
+255, V_PD0 at 8 nA 2.430, 2.064 and 2.806 V, and the bias recovers inside
+the reset. The README's tables carry that run's figures. The sections
+Operation, Temporal noise and Column mode give the present design. The
+sweeps come from the commits named in their result files. The lag sweep ran
+on the sources committed as d065695, before that commit, so its files name
+68adc12 with uncommitted changes. The plots are made
 by ``make plots`` (doc/plot_datasheet.py) from doc/data, whose files name the
 run that made them.

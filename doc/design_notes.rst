@@ -307,3 +307,18 @@ from an operating point with the supplies on and rst high took 6 to 60 s at
 ff_hot. The conversion, model, spread and lag benches now start that way,
 and the power and idle decks, which run the gate-level counter and did not
 stall, still start from a supply ramp with the latch in its power-up state.
+
+core_col drawn like core missed its area
+----------------------------------------
+
+The first core_col, placed exactly as core, measured 60.65 x 35.58 um
+(2157.9 um2) against the 2000 um2 target, because trim_mirror's unit array is
+about 9 um wider than its peripheral rows and core's floorplan starts the
+routing channel at the mirror's outline. trim_mirror now brings its
+right-hand pins (pdn, x1, vbp, vcp) out at the peripheral rows' edge, inside
+its outline, and core.tcl starts the channel at the mirror's x1 pin, so the
+comparator, reset device and latch sit under the array. core_col is
+51.69 x 35.58 um (1839.1 um2). For core the two starting points coincide and
+its drawing is unchanged. Routing trim_mirror's drains over the units keeps
+the cell short but couples 43 fF of drain wiring to the held vbp, which a
+power-down moves by about 21 fC that the lines take back at the next sample.

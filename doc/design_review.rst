@@ -217,7 +217,7 @@ Findings on the reset device, the noise estimate and the column mode
        latch never joins the lines.
      - column bench: a pixel at about 1 uA and one at code 15 beside a dim
        pixel, and a frame that starts with their latches still set.
-     - @M2@
+     - open: the column bench is built and runs outside CI (``make column``), and has not yet passed at every corner
    * - M3
      - bias_mirror's five gate switches leak 60 to 120 pA onto a held vbp at
        ff_hot, a droop of 3 to 9 mV over 25.5 us.
@@ -226,7 +226,7 @@ Findings on the reset device, the noise estimate and the column mode
        vbp and selects its units by switches in the drains.
      - column_droop deck at ff_hot, trim codes 0 and 31; the column fault
        puts one trim bit's gate switch back on the held node.
-     - @M3@
+     - open: the droop deck and the fault are built and run outside CI (``make column``)
    * - M4
      - After power-up or a pause the held nodes start at vdda, and a 200 ns
        sample cannot recover them.
@@ -235,7 +235,7 @@ Findings on the reset device, the noise estimate and the column mode
        the datasheet states it.
      - column_bias's settling row; column bench, first frame from held nodes
        at vdda, settling printed.
-     - @M4@
+     - column_bias row covered in CI, met (2.57 us at most against a 5 us reset); the column bench's first frame runs outside CI
    * - M5
      - The column's vdda drop during the sample is frozen into every pixel's
        bias.
@@ -245,4 +245,4 @@ Findings on the reset device, the noise estimate and the column mode
        is trimmed out.
      - column bench with the rail's resistance: the far pixel's drop during
        the sample and the crosstalk of bright against dark neighbours.
-     - @M5@
+     - open: the column bench is built and runs outside CI

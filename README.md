@@ -19,20 +19,23 @@ The comparator is the simplified design of the published 0.35 um digital pixel, 
 
 ## Results
 
-Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit ac18a49), which ended SIGNOFF PASS for every configuration. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
+Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit a894638), which ended SIGNOFF PASS for every configuration, unless the row names another run. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Conversion error, three photocurrents, trim codes 0 and 31 | 2 LSB at tt, 3 LSB at every corner | 1.21 LSB | 1.60 LSB | 1.10 LSB | extracted core | met |
+| Conversion error, three photocurrents, trim codes 0 and 31 | 2 LSB at tt, 3 LSB at every corner | 1.10 LSB | 1.56 LSB | 0.64 LSB | extracted core | met |
 | Trip-point sigma after trim, 30 samples | 3 mV (stretch 1.5 mV) | 0.74 mV | 0.74 mV | 0.92 mV | extracted core | met |
 | Trip-point sigma before trim, 30 samples | printed | 3.91 mV | 3.89 mV | 3.93 mV | extracted core | printed |
 | Comparator DC gain, least over 32 codes | at least 1000 V/V | 6047 V/V | 6891 V/V | 4594 V/V | extracted core | met |
 | Trip-point shift with the 3.3 V supply, code 16 | 40 mV/V | 1.0 mV/V | 1.4 mV/V | 0.8 mV/V | extracted core | met |
 | Mean power, mid-scale conversion | 25 uW at tt | 8.75 uW (7.15 analog, 1.60 logic), code 130 | | | extracted core, gate-level counter | met |
-| Current after the trip, clock running | 0.5 uA at ff_hot | | | 0.314 uA (0.0005 vdda, 0.3135 vddd), code 252 | extracted core, gate-level counter | met |
+| Current after the trip, clock running | 0.5 uA at ff_hot | | | 0.358 uA (0.0005 vdda, 0.3574 vddd), code 255 | extracted core, gate-level counter | met |
 | Model against transistors, mid-scale code | 2 LSB | 0 LSB (129, 129) | 0 LSB (129, 129) | 1 LSB (128, 129) | model against extracted core | met |
-| Model best-fit INL, 32 photocurrents, codes 16 to 250 | 1 LSB | 0.49 LSB | 0.51 LSB | 0.50 LSB | model | met |
-| Mid-scale code sigma, 30 samples (stretch) | 1 LSB at tt | 1.05 LSB | | | model fed each sample's reset level and trimmed trip point | stretch, missed |
+| Model best-fit INL, 32 photocurrents, codes 16 to 250 | 1 LSB | 0.71 LSB | 0.74 LSB | 0.82 LSB | model | met |
+| Mid-scale code sigma, 30 samples (stretch) | 1 LSB at tt (target 0.7 LSB) | 0.54 LSB | | | model fed each sample's reset level and trimmed trip point | stretch, met |
+| V_PD0 sigma of the same samples (stretch) | target 7 mV | 7.08 mV | | | extracted core | stretch, missed |
+| Temporal noise, code sigma at codes 24, 128 and 232 (estimate from .noise) | printed | 0.030, 0.160, 0.289 LSB | 0.035, 0.188, 0.340 LSB | 0.026, 0.140, 0.254 LSB | .noise of the extracted core, kT/2C and shot noise | printed |
+| Image lag at code 128, lit frame after a bright and after a dark one, 1.2 us reset | target 1 LSB | 0.00 LSB | 0.53 LSB | 0.00 LSB | extracted core, `make lag` (doc/lag_results.rst) | met |
 | Counter bench around the model | 0 failures | 0 of 3617 checks | | | model and counter RTL in Verilator | met |
 | Reset test, unknown outputs | 0 bits | 0 (RTL and gate netlist) | | | Icarus | met |
 | Routed counter: violations, setup and hold slack at the slow and fast Liberty corners, 5 % derate | 0, not negative | 0, 46.67 ns, 0.0105 ns | | | stock OpenROAD flow, routed with parasitics | met |
@@ -41,7 +44,7 @@ Each drawn block passes DRC (the kit's KLayout deck), LVS and extraction in its 
 
 | Cell | Area | Wiring | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| pd_reset | 8.8 um2 | 0.9 fF | V_PD0 after a 200 ns reset at 8 nA | at least 1.9 V | 2.387 V | 2.015 V | 2.770 V |
+| pd_reset | 11.2 um2 | 1.1 fF | V_PD0 after a 1.2 us reset at 8 nA | at least 2.0 V | 2.430 V | 2.064 V | 2.806 V |
 | comparator | 197.8 um2 | 17.4 fF | DC gain, bench bias of 1.6 uA | at least 1000 V/V | 6549 | 7287 | 5261 |
 | bias_mirror | 1365.2 um2 | 166.0 fF | least step of the output current between codes | at least 18 nA | 35.98 nA | 35.75 nA | 36.12 nA |
 | stop_latch | 69.6 um2 | 11.8 fF | delay from set_n to done | at most 20 ns | 2.37 ns | 3.48 ns | 1.24 ns |
@@ -55,9 +58,9 @@ Other figures of the CI runs, all on the extracted core:
 |---|---|---|---|
 | Vtrip over the trim range | 729 to 804 mV | 804 to 874 mV | 640 to 723 mV |
 | Trim step at code 0, at code 16 | 3.0, 2.3 mV | 2.8, 2.2 mV | 3.4, 2.6 mV |
-| Delay from the Vtrip crossing to done, code 232, trim code 0 and 31 | 90, 61 ns | 104, 74 ns | 69, 40 ns |
-| Bias recovery after the opening of reset, trim code 0 and 31 | 344, 660 ns | 381, 712 ns | 309, 611 ns |
-| C_D, trim code 0 | 63.9 fF | 63.1 fF | 64.7 fF |
+| Delay from the Vtrip crossing to done, code 232, trim code 0 and 31 | 89, 61 ns | 104, 74 ns | 69, 41 ns |
+| Bias recovery after the opening of reset, trim code 0 and 31 | 0, 0 ns (recovered inside the 1.2 us reset) | 0, 0 ns | 0, 0 ns |
+| C_D, trim code 0 | 64.3 fF | 63.5 fF | 65.1 fF |
 
 The conversion bench splits each run's error into rounding, delay and reading parts. The worst run at every corner is code 232 at trim code 0, where the comparator's delay adds 0.7 to 1.0 LSB, and the design notes itemize it (Conversion error budget).
 
@@ -72,12 +75,13 @@ On a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
     make run     # Python environment, counter views, layouts, one whole-pixel conversion at typical
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run), and its last run on a clean clone (commit ac18a49) took 19 minutes (1139 s) on 8 cores and ended SIGNOFF PASS for every configuration. Longer runs, outside CI, record their results in doc/:
+`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run), and its last run on a clean clone (commit a894638) took 24.5 minutes (1470 s) on 8 cores, while other simulations shared the machine, and ended SIGNOFF PASS for every configuration. Longer runs, outside CI, record their results in doc/:
 
 | Target | Result | Time on 2 cores |
 |---|---|---|
 | `make linearity` | doc/linearity_results.rst, 32 photocurrents on the extracted core at tt | 32 minutes |
-| `make lag` | doc/lag_results.rst, a lit frame after a dark and a bright one, and a dark frame after each, every corner | 8 minutes |
+| `make lag` | doc/lag_results.rst, a lit frame after a dark and a bright one, and a dark frame after each, at reset lengths of 200 to 1500 ns, every corner | 12 minutes on 8 cores |
+| `make column` | the column configuration (benches/column.toml), every corner | over an hour |
 | `make trim-steps` | doc/trim_steps_results.rst, the trip point at every trim code, every corner | 3 minutes |
 | `make model-curve` | doc/model_results.rst, the model's 32 frames at every corner | 8 minutes |
 | `make crossings` | doc/crossings.rst, each block's shortest bench at eight crossings of the ranges | |
@@ -102,6 +106,10 @@ The project needs these tools on the machine: ngspice 45 with the kit's OSDI mod
 | level_shifter | circuits/level_shifter.sp | done stop vdda vddd vss |
 | counter | rtl/counter.sv | clk rst_n stop q[7:0] |
 | pixel | circuits/pixel.sp | vdda vddd vss pd rst rst_n clk iref trim4..trim0 q0..q7 done |
+| trim_mirror | circuits/trim_mirror.sp, layout/bias_mirror.tcl (CELL=trim_mirror) | vbpc vcpc smp trim4 trim3 trim2 trim1 trim0 pdn x1 vbp vcp vdda vss |
+| column_bias | circuits/column_bias.sp, layout/column_bias.tcl | iref smp vbpc vcpc vdda vss |
+| core_col | circuits/core_col.sp, layout/core.tcl (CELL=core_col) | pd rst_pd rst_latch smp vbpc vcpc trim4..trim0 done vdda vss |
+| pixel_col | circuits/pixel_col.sp | vdda vddd vss pd rst rst_n clk vbpc vcpc trim4..trim0 q0..q7 done |
 
 core brings the reset device's gate (rst_pd) and the latch's reset (rst_latch) out apart, and pixel joins them as rst, so that a DC bench can hold the latch cleared with the reset device off. core labels its inner nets x1, vbp, vcp, out and pdn, which the benches probe. The bias_mirror draws every 0.6/4 um unit (14 reference, 30 base, 1, 2, 4, 8 and 16 trim) in one common-centroid array of five rows with a dummy at each end of every row, each group mirrored about both axes. The layouts are built by `make layout` into build/layout from the kit's Magic device generators. circuits/pixel.sp keeps wire estimates only outside the core (done, stop, clk).
 
@@ -109,7 +117,7 @@ The counter is an 8-stage ripple counter of sg13g2_dfrbp_1, stage 0 clocked thro
 
 ## Operation
 
-rst high for 200 ns pulls pd up through the soft-reset NMOS, clears the reset-dominant latch and holds the counter through rst_n. Reset opens on a rising clock edge and rst_n rises on the next falling edge, so the opening edge is not counted. When pd falls below Vtrip, x1 rises, out falls and sets the latch. done goes high, the level shifter raises stop at 1.2 V, and the synchronizer sets hold on the next falling clock edge, which stops stage 0 before the next rising edge. The code is the number of rising edges between the opening and that falling edge, which is the time to the trip rounded to the nearest count. A stop that lands on a sampling edge gives n or n + 1.
+rst high for 1.2 us pulls pd up through the soft-reset NMOS, clears the reset-dominant latch and holds the counter through rst_n. Reset opens on a rising clock edge and rst_n rises on the next falling edge, so the opening edge is not counted. When pd falls below Vtrip, x1 rises, out falls and sets the latch. done goes high, the level shifter raises stop at 1.2 V, and the synchronizer sets hold on the next falling clock edge, which stops stage 0 before the next rising edge. The code is the number of rising edges between the opening and that falling edge, which is the time to the trip rounded to the nearest count. A stop that lands on a sampling edge gives n or n + 1.
 
 In power-down (pdn high) x1 is clamped to vss, out to vdda, vbp is pulled to vdda and the reference branch is opened in series, so the comparator and iref draw nothing. The bias recovers within about 0.7 us after the opening of reset at the slowest trim code, before the earliest trip at code 16 (1.6 us).
 
@@ -126,7 +134,8 @@ The trim code is static. Code 16 sits mid-range, each code adds about 36 nA to t
 | power | benches/power.sp, at tt | conversion_power_uw with analog and logic apart, power_code |
 | idle | benches/idle.sp, at ff_hot | idle_current_ua with each supply apart, idle_code |
 | model | benches/model.py | mid_code_error_lsb, inl_lsb, the fitted figures, both mid-scale codes |
-| spread | benches/spread.py, one mismatch sample a run at tt | mid_code (before rounding), mid_code_rounded, the sample's trim code, V_PD0 and trip point |
+| spread | benches/spread.py, one mismatch sample a run at tt | mid_code (before rounding), mid_code_rounded, the sample's trim code, V_PD0 (vpd0_sample_mv) and trip point |
+| noise | benches/noise.py | an estimate from .noise: comparator input noise, kT/2C reset noise, shot noise, code sigma at codes 24, 128 and 232 |
 | logic_bench | benches/logic_bench.py and logic_bench.sv, no corners | failures, checks |
 | logic_reset | benches/logic_reset.py and logic_reset_tb.sv, no corners | unknown_outputs (RTL and gate netlist), checks |
 | logic_flow | benches/logic_flow.py, flow/, no corners | violations, setup_slack_ns, hold_slack_ns, gating slack, unclocked and unconstrained endpoints, cells |
@@ -145,6 +154,20 @@ Five planted faults, each a patch applied by signoff to a copy, are caught in CI
 
 The model bench wires core, level shifter and counter itself, as pixel does, so that a slip in pixel's own wiring shows as a difference between the model and the whole pixel. A slip inside a block moves the model and the transistors together, so the model rows cannot catch it: with the long reset device the model follows V_PD0 to 2.19 V at tt and agrees within 0 LSB, and the reset_level row catches it instead.
 
+## Column mode
+
+Column mode shares one pair of bias lines, vbpc and vcpc, across a column of 64 pixels. column_bias at the column's foot turns a 16 uA reference into the lines while smp is high, through a diode of 448 fingers of the pixel's 0.6/4 um unit (the per-pixel branch's current density) and a cascode diode 32 times the pixel's. Each pixel's core_col carries trim_mirror in place of bias_mirror: the same base and trim units, every unit gate on the held vbp, the trim bits selecting their units by switches in the drains, and hold switches from the lines closed by smp AND NOT pdn. pixel_col ties smp to rst, so a pixel samples the lines only while its reset holds pd high and its latch clear, and holds its bias through the conversion. No pixel can trip inside the window, and no trip reaches a converting pixel through the lines. In power-down trim_mirror pulls its held cascode gate to vdda and leaves the held vbp alone. The per-pixel assembly (core, pixel) is unchanged.
+
+The column's reset is 5 us. From held nodes at vdda (a first frame after power-up or a pause) the lines settle within 0.5 mV of their final value 2.51 to 2.57 us after smp rises (column_bias's own row, on its extraction with a 64-pixel gate load, `signoff run signoff/column_bias.toml`).
+
+| Cell | Area | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| trim_mirror | 1341.4 um2 (37.70 x 35.58 um) | least step of the output current between codes, lines from a bench branch | at least 18 nA | 35.97 nA | 35.74 nA | 36.11 nA |
+| core_col | 1839.1 um2 (51.69 x 35.58 um) | trim range, code 31 less code 0 | at least 60 mV | 75.10 mV | 70.11 mV | 82.84 mV |
+| column_bias | 4992 um2, 78 um2 a pixel | line settling from vdda | at most 5 us | 2.51 us | 2.52 us | 2.57 us |
+
+These three cells are drawn, pass DRC and LVS and have their configurations in signoff/, which CI runs (figures from `signoff run` of each configuration at commit a894638, before the clean-clone run). The column's own rows (conversion, settling, crosstalk, held-vbp droop, trimmed sigma, power and idle current, and the planted fault trim_gate_switch_on_vbp, caught by the droop row) are in benches/column.toml with their benches (benches/column.py, column_droop.sp, column_trim.py, column_power.sp, column_idle.sp), run by `make column` and not by CI. The column bench takes 10 to 15 minutes a corner and the idle deck over half an hour at ff_hot, and the configuration has not yet passed whole at every corner, so it stands in signoff/pending.
+
 ## Open items
 
-Nothing stands in signoff/pending. The stretch row of the mid-scale code spread is missed (1.05 LSB against 1 LSB at tt): the V_PD0 spread of the minimum-size reset device (13.4 mV sigma) sets it, and the trimmed trip point adds only 0.06 LSB.
+signoff/pending, which CI prints, holds the column configuration and its fault, which run outside CI (section Column mode). The V_PD0 spread of the widened reset device is 7.08 mV sigma over 30 samples at tt against the 7 mV target (a stretch row, printed), while the mid-scale code spread it sets is 0.54 LSB against 1 LSB.
