@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from balpix.bench import run_ngspice
-from balpix.decks import trim_bits
+from balpix.decks import trip_deck
 from balpix.errors import MeasurementError
 from balpix.measure import trip_point, value_at
 from balpix.spicedata import read_wrdata
@@ -20,52 +20,21 @@ xr2 iref rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
 COLUMNS = ["out", "done", "source"]
 
 
+COLUMN_PIXEL = """vsmp smpsrc 0 {vdd}
+rsmp smpsrc smp 1k
+xcolumn iref smp vbpc vcpc vdda 0 column_bias
+xcore vin rst_pd rst_latch smp vbpc vcpc trim4 trim3 trim2 trim1 trim0 done vdda 0 core_col"""
+
+
 def column_trip_deck(header, netlist, vdd, codes, prefix):
     """DC sweeps of core_col on column_bias, one per trim code.
 
     smp is held high, so the pixel sits on the lines and the column draws
     its reference. The reset device is off and the latch held cleared.
     """
-    runs = []
-    for index, code in enumerate(codes):
-        bits = "\n".join(f"alterparam t{bit}={value}"
-                         for bit, value in zip((4, 3, 2, 1, 0), trim_bits(code)))
-        runs.append(f"""\
-{bits}
-reset
-dc vin 0.3 1.5 5m
-meas dc coarse find v(vin) when v(xcore.out)={vdd / 2} cross=1
-let lo = coarse - 0.006
-let hi = coarse + 0.006
-dc vin $&lo $&hi 40u
-let source = i(vin)
-wrdata {prefix}_{index}.txt v(xcore.out) v(done) source
-""")
-    sources = "\n".join(f"vt{bit} s{bit} 0 {{t{bit}*{vdd}}}\nrt{bit} s{bit} trim{bit} 1k"
-                        for bit in (4, 3, 2, 1, 0))
-    return f"""* column trip point sweeps
-.include {header}
-.include {netlist}
-.param t4=0 t3=0 t2=0 t1=0 t0=0
-.options method=gear reltol=1e-4
-vdd vdda 0 {vdd}
-{COLUMN_REFERENCE.format(vdd=vdd)}
-vin vsrc 0 0.8
-rin vsrc vin 1k
-vrstpd rpsrc 0 0
-rrstpd rpsrc rst_pd 1k
-vrstlatch rlsrc 0 {vdd}
-rrstlatch rlsrc rst_latch 1k
-vsmp smpsrc 0 {vdd}
-rsmp smpsrc smp 1k
-{sources}
-xcolumn iref smp vbpc vcpc vdda 0 column_bias
-xcore vin rst_pd rst_latch smp vbpc vcpc trim4 trim3 trim2 trim1 trim0 done vdda 0 core_col
-.control
-set wr_singlescale
-{''.join(runs)}.endc
-.end
-"""
+    return trip_deck(header, netlist, vdd, codes, prefix,
+                     reference=COLUMN_REFERENCE.format(vdd=vdd),
+                     pixel=COLUMN_PIXEL.format(vdd=vdd), title="column trip point sweeps")
 
 
 def sweep_trips(sweeps, codes, vdd):

@@ -30,8 +30,17 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def trip_deck(header, netlist, vdd, codes, prefix):
-    """DC sweeps of the core, reset device off and latch cleared, one per trim code."""
+CORE = "xcore vin rst_pd rst_latch iref trim4 trim3 trim2 trim1 trim0 done vdda 0 core"
+
+
+def trip_deck(header, netlist, vdd, codes, prefix, reference=None, pixel=CORE,
+              title="trip point sweeps"):
+    """DC sweeps of the core, reset device off and latch cleared, one per trim code.
+
+    reference and pixel replace the bench reference and the core's instance,
+    for a core fed in another way.
+    """
+    reference = REFERENCE.format(vdd=vdd) if reference is None else reference
     runs = []
     for index, code in enumerate(codes):
         bits = "\n".join(f"alterparam t{bit}={value}"
@@ -49,13 +58,13 @@ wrdata {prefix}_{index}.txt v(xcore.out) v(done) source
 """)
     sources = "\n".join(f"vt{bit} s{bit} 0 {{t{bit}*{vdd}}}\nrt{bit} s{bit} trim{bit} 1k"
                         for bit in (4, 3, 2, 1, 0))
-    return f"""* trip point sweeps
+    return f"""* {title}
 .include {header}
 .include {netlist}
 .param t4=0 t3=0 t2=0 t1=0 t0=0
 .options method=gear reltol=1e-4
 vdd vdda 0 {vdd}
-{REFERENCE.format(vdd=vdd)}
+{reference}
 vin vsrc 0 0.8
 rin vsrc vin 1k
 vrstpd rpsrc 0 0
@@ -63,7 +72,7 @@ rrstpd rpsrc rst_pd 1k
 vrstlatch rlsrc 0 {vdd}
 rrstlatch rlsrc rst_latch 1k
 {sources}
-xcore vin rst_pd rst_latch iref trim4 trim3 trim2 trim1 trim0 done vdda 0 core
+{pixel}
 .control
 set wr_singlescale
 {''.join(runs)}.endc
