@@ -166,7 +166,16 @@ The column's reset is 5 us. From held nodes at vdda (a first frame after power-u
 | core_col | 1839.1 um2 (51.69 x 35.58 um) | trim range, code 31 less code 0 | at least 60 mV | 75.10 mV | 70.11 mV | 82.84 mV |
 | column_bias | 4992 um2, 78 um2 a pixel | line settling from vdda | at most 5 us | 2.51 us | 2.52 us | 2.57 us |
 
-These three cells are drawn, pass DRC and LVS and have their configurations in signoff/, which CI runs (figures from `signoff run` of each configuration at commit a894638, before the clean-clone run). The column's own rows (conversion, settling, crosstalk, held-vbp droop, trimmed sigma, power and idle current, and the planted fault trim_gate_switch_on_vbp, caught by the droop row) are in benches/column.toml with their benches (benches/column.py, column_droop.sp, column_trim.py, column_power.sp, column_idle.sp), run by `make column` and not by CI. The column bench takes 10 to 15 minutes a corner and the idle deck over half an hour at ff_hot, and the configuration has not yet passed whole at every corner, so it stands in signoff/pending. One development run of the column bench at ss_cold (`signoff sim` at commit a894638, core_col and column_bias extracted, 760 s) gave 0.004 mV of settling for the first frame from held nodes at vdda and for the next frame, 0.15 mV of crosstalk between bright and dark neighbours with 11.3 mV of rail drop at the far pixel during the sample, and a worst conversion error of 2.50 LSB over the drawn pixels (3 LSB row); the column power deck at tt gave 7.34 uW a pixel with its share of the column (core_col as schematic).
+These three cells are drawn, pass DRC and LVS and have their configurations in signoff/, which CI runs (figures from `signoff run` of each configuration at commit a894638, before the clean-clone run). The column's own rows (conversion, settling, crosstalk, held-vbp droop, trimmed sigma, power and idle current, and the planted fault trim_gate_switch_on_vbp, meant to fail the droop row) are in benches/column.toml with their benches (benches/column.py, column_droop.sp, column_trim.py, column_power.sp, column_idle.sp), run by `make column` and not by CI. The column bench takes 10 to 15 minutes a corner and the idle deck over half an hour at ff_hot, and the configuration has not yet passed whole at every corner, so it stands in signoff/pending. Development runs of the column bench (`signoff sim` of benches/column.toml at commits a894638 and 9607cf6, core_col and column_bias extracted, about 13 minutes a corner) gave:
+
+| Column figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Settling of the held vbp at the opening, first frame from vdda and next frame | 0.5 mV | 0.004 mV | 0.004 mV | 0.006 mV |
+| Crosstalk, dim pixel's trip with bright against dark neighbours | 0.5 mV | 0.13 mV | 0.15 mV | 0.15 mV |
+| Worst conversion error of the drawn pixels | 2 LSB at tt, 3 LSB at every corner | 2.10 LSB, missed (code 241 against 238.9) | 2.50 LSB | 1.67 LSB |
+| Far pixel's vdda drop during the sample | printed | 9.95 mV | 11.3 mV | 8.5 mV |
+
+The column power deck at tt gave 7.34 uW a pixel with its share of the column (core_col as schematic).
 
 ## Open items
 
