@@ -3,7 +3,7 @@
 .include ../build/counter_gates.sp
 .param id=4.9n
 .param topen=6u
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 cshunt=1e-17
 
 * supplies ramp with rst high, the latch starts where it powers up
 vdd vdda 0 pwl(0 0 1u {vdd})
@@ -70,8 +70,8 @@ set num_threads=1
 save v(vdda) v(vddd) v(colsrc) i(vdd) i(vddd) i(vcol) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * The gate netlist stops with a time step too small at random clock edges,
-* whatever the largest step. A tight truncation error (trtol=1) runs through.
-tran 1n 36u 0 2n
+* and trtol=1 crawls here at ff_hot. A 1 ns largest step with cshunt runs through.
+tran 1n 36u 0 1n
 
 * ten whole clock periods from the first rising edge 2 us after done
 let half = v(vdda)[length(v(vdda))-1]/2
