@@ -13,8 +13,10 @@ from balpix.errors import MeasurementError
 from balpix.measure import crossing_time, value_at
 from balpix.pixel import OPTIONS
 
-# Sample window of every column frame (rst high). column_bias settles the
-# lines from held nodes at vdda within it at ss_cold.
+# Sample window of every column frame (rst high). From held nodes and lines
+# at vdda, every drawn pixel's held vbp comes within 0.5 mV of its settled
+# value 2.2 us after reset starts at each corner, so 5 us leaves more than
+# twice that.
 RESET_LENGTH = 5e-6
 
 PIXELS = 64
