@@ -322,3 +322,41 @@ comparator, reset device and latch sit under the array. core_col is
 its drawing is unchanged. Routing trim_mirror's drains over the units keeps
 the cell short but couples 43 fF of drain wiring to the held vbp, which a
 power-down moves by about 21 fC that the lines take back at the next sample.
+
+The held bias droops between samples
+------------------------------------
+
+The droop deck at ff_hot (development run, core_col and column_bias
+extracted) gives 5.94 mV at trim code 31 and 2.06 mV at code 0 over 25.5 us,
+against 0.3 mV. While column_bias is off the lines float toward vdda (vcpc
+rises 1.1 V, vbpc 0.4 V), and they couple into the held nodes through the off
+hold switches and the array's drain wiring. The 0.3/0.4 um vcp pull-up also
+leaks onto the held vcp of about 25 fF. The same coupling moves the held vbp
+by about 6.5 mV just after the opening, so the converting trip point lies
+10 to 14 mV below the DC trip, and the dim pixel misses the 2 LSB conversion
+row at tt (2.10 LSB). In test copies a 2 um pull-up alone gave 4.2 mV, lines
+held between samples alone 1.8 mV, and both together 0.05 mV. The fix (a long
+pull-up and lines kept driven or clamped between samples) is not yet made,
+so both rows stand missed in signoff/pending.
+
+Counters in one column deck shared their state
+----------------------------------------------
+
+Two d_cosim instances of one counter library in the column deck shared the
+Verilator model's state and counted 22 where 19 was due, and two instances
+with the same irreversible value crashed ngspice 45. Each drawn pixel now
+loads its own copy of the library from the run folder with its own
+irreversible value.
+
+The column decks stalled on their supplies
+------------------------------------------
+
+The column idle deck stopped with a time step too small on the column's
+supply branch, which carried about 30 pF of gate load directly, and then at
+falling clock edges. The column is fed through 10 Ohm, and the deck runs
+with cshunt and a 1 ns largest step (26.5 minutes at ff_hot), where trtol=1
+had not finished after two hours. The column bench's transients stalled as a
+comparator tripped, and run with chgtol=1e-15 and rshunt=1e14, repeated once
+at a 10 ns largest step when they stall. The extracted column_bias holds 539
+single-finger devices, which made a column run about 5.5 times slower, so
+the column bench joins identical kit devices before it simulates.
