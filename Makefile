@@ -8,6 +8,13 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The pixel and the column run side by side with the cores shared out, and
+# the drawn blocks' configurations one after another beside them
+WIDE := signoff/balpix.toml signoff/column.toml
+NARROW := $(filter-out $(WIDE),$(CONFIGS))
+WIDE_CORES := 4
+NARROW_CORES := 2
+
 .PHONY: all setup run test pytest signoff crossings clean
 
 all: logic
@@ -35,11 +42,21 @@ run: setup logic layout
 pytest: setup logic
 	$(PYTHON) -m pytest -q
 
-# Every configuration, whole, after the unit tests
+# Every configuration, whole, after the unit tests. Each run's output is
+# kept in build/ci and printed once all have ended.
 signoff: setup logic layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/ci; status=0; pids=""; \
+	for config in $(WIDE); do \
+	  signoff run $$config -j $(WIDE_CORES) > build/ci/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for config in $(NARROW); do \
+	  signoff run $$config -j $(NARROW_CORES) > build/ci/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/ci/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 test: pytest signoff

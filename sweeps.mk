@@ -24,7 +24,3 @@ plots: setup
 model-curve: setup logic layout
 	$(PYTHON) benches/sweeps.py model
 
-# The column configuration, every corner, outside CI
-.PHONY: column
-column: setup logic layout
-	signoff run benches/column.toml

@@ -1,5 +1,8 @@
 # Sign-off environment and ngspice runs
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -100,3 +103,43 @@ def run_ngspice(folder, name, deck, limit=1800):
         detail = "; ".join(problems[:5]) or f"exit {result.returncode}"
         raise MeasurementError(f"ngspice {name} failed: {detail}")
     return log
+
+
+def cached(key_parts, compute):
+    """compute() once for the same key_parts (texts), kept as JSON under build/cache.
+
+    A trim search at typical serves every corner of its sample, and a
+    nominal target every sample. Runs of other corners and samples wait on
+    a lock for a result that another run is computing. The key holds the
+    package's sources, so a changed bench computes afresh.
+    """
+    folder = Path.cwd() / "build/cache"
+    folder.mkdir(parents=True, exist_ok=True)
+    digest = hashlib.sha256()
+    sources = [path.read_text() for path in sorted(Path(__file__).parent.glob("*.py"))]
+    for part in [*key_parts, *sources]:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    path = folder / f"{digest.hexdigest()}.json"
+    with open(folder / f"{digest.hexdigest()}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            return json.loads(path.read_text())
+        value = compute()
+        temporary = path.with_suffix(".part")
+        temporary.write_text(json.dumps(value))
+        os.replace(temporary, path)
+    return value
+
+
+def model_lines(header_text):
+    """The header without its comment lines, which name the corner and sample."""
+    return "\n".join(line for line in header_text.splitlines() if not line.startswith("*"))
+
+
+def without_seed(header_text):
+    """The header's model and option lines without the mismatch seed, for a header
+    without mismatch."""
+    if "_mismatch" in header_text:
+        raise MeasurementError("a header with mismatch keeps its seed")
+    return re.sub(r"\bseed=\d+", "", model_lines(header_text))

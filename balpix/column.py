@@ -8,58 +8,64 @@ from pathlib import Path
 
 import numpy as np
 
-from balpix.decks import CLOCK_PERIOD, ROOT, trim_bits
+from balpix.bench import run_ngspice
+from balpix.decks import CLOCK_PERIOD, RESET_LENGTH, ROOT, trim_bits
 from balpix.errors import MeasurementError
 from balpix.measure import crossing_time, value_at
 from balpix.pixel import OPTIONS
 
-# Sample window of every column frame (rst high). From held nodes and lines
-# at vdda, every drawn pixel's held vbp comes within 0.5 mV of its settled
-# value 2.2 us after reset starts at each corner, so 5 us leaves more than
-# twice that.
-RESET_LENGTH = 5e-6
+# Column timing. csmp, the column's own sample, rises four clock periods
+# before rst, so the lines are back at their full reference before the hold
+# switches close, and falls one after rst, so they carry it while every
+# pixel's hold switches turn off and step only once they are all off.
+SAMPLE_LEAD = 400e-9
+SAMPLE_LAG = 100e-9
 
 PIXELS = 64
-REFERENCE_CURRENT = 16e-6
+REFERENCE_CURRENT = 1e-6
 
 # Column wires, per pixel pitch. The pitch is the drawn core_col's height,
 # until a drawn pixel tile sets it. Metal2 sheet resistance is that of the
 # kit's Magic extraction rules (ihp-sg13g2-extract.tech) in the typical,
-# high-end and low-end variants, taken with the corner's resistor setting.
-# The capacitance per um is Metal2 over field in the same rules (18.2 aF/um2
-# and 34.8 aF/um of fringe a side), with about 40 aF/um more to a neighbour
-# on each side of a bias line.
+# high-end and low-end variants, taken with the corner's resistor setting,
+# at 27 C. The rail's metal rises about 0.29 %/K with temperature, and vdda
+# enters the rail at both ends of the column. The capacitance per um is
+# Metal2 over field in the same rules (18.2 aF/um2 and 34.8 aF/um of fringe
+# a side), with about 40 aF/um more to a neighbour on each side of a bias line.
 PITCH = 35.6e-6
 METAL2_SHEET = {"typ": 0.088, "wcs": 0.103, "bcs": 0.073}
-RAIL_WIDTH = 1e-6
+METAL_TC = 2.9e-3
+RAIL_WIDTH = 2e-6
 LINE_WIDTH = 0.3e-6
-RAIL_CAP_PER_M = 0.09e-15 / 1e-6
+RAIL_CAP_PER_M = 0.11e-15 / 1e-6
 LINE_CAP_PER_M = 0.16e-15 / 1e-6
 
 # Light goes off once pd is predicted this low, after the trip
 LIGHT_OFF_LEVEL = 0.3
 
-# A pause before the first frame: the column samples, then the bench pulls
-# both lines and every held node to vdda with the reference off, and the
-# first reset starts at PAUSE_END
-PULL_START = 0.2e-6
-PULL_STOP = 1.2e-6
-PAUSE_END = 1.5e-6
-
-IDLE_DELAY = 2e-6
-IDLE_PERIODS = 10
-
 # Largest time step of a column transient, and the one to try again with. A
 # run that stops with a time step too small is repeated once at the other,
 # because where such a stall happens moves with the step.
 MAX_STEPS = (20e-9, 10e-9)
+RAMP_STEPS = (10e-9, 5e-9)
+
+# Held trip: the column samples from its operating point, smp falls at
+# HOLD_START, and each pixel's input then falls at RAMP_SLOPE through a
+# window of RAMP_SPAN either side of its sampling trip
+HOLD_START = 100e-9
+RAMP_START = 500e-9
+RAMP_SPAN = 6e-3
+RAMP_SLOPE = 2e3
+
+# Held vbp step, read this long after rst falls against the line just before
+STEP_DELAY = 200e-9
 
 COLUMN_REFERENCE = """\
-* bench reference from its own supply, 32 copies of the pixel benches' NMOS mirror
+* bench reference from its own supply, a PMOS mirror sourcing 1 uA into iref
 vbench vb 0 {vdd}
-iin vb rd {current:.6g}
-xr1 rd rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
-xr2 iref rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
+iin rd 0 1u
+xr1 rd rd vb vb sg13_hv_pmos w=4u l=10u
+xr2 iref rd vb vb sg13_hv_pmos w=4u l=10u
 """
 
 
@@ -145,7 +151,7 @@ def wire_per_pitch(header_text):
             "line_r": sheet * PITCH / LINE_WIDTH, "line_c": LINE_CAP_PER_M * PITCH}
 
 
-def openings(frames, reset_length=RESET_LENGTH, start=PAUSE_END):
+def openings(frames, reset_length=RESET_LENGTH, start=0.0):
     """Time (s) at which reset opens in each frame; the first reset starts at start."""
     times = [start + reset_length]
     for window in frames[:-1]:
@@ -165,11 +171,46 @@ def light_off_time(v_pd0, c_d, current, level=LIGHT_OFF_LEVEL):
     return (v_pd0 - level) * c_d / current
 
 
-def _pwl(points):
+def pwl(points):
     times = [time for time, _ in points]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError(f"pwl times do not increase: {times}")
     return "pwl(" + " ".join(f"{time:.10g} {value:.6g}" for time, value in points) + ")"
+
+
+def level_steps(initial, changes, edge=1e-9):
+    # Points of a level that starts at initial and steps at each (time, level)
+    points = [(0.0, initial)]
+    level = initial
+    for time, new in sorted(changes):
+        if new == level:
+            continue
+        points += [(time, level), (time + edge, new)]
+        level = new
+    return points
+
+
+def column_timing(opened, reset_length, vdd, vddd):
+    """rst, csmp and rst_n points of the frames, from a sampling column at time 0.
+
+    rst falls on the rising clock edge that opens each frame and rises
+    reset_length before the next opening. csmp brackets rst by a clock
+    period on either side. rst_n rises on the falling edge after the
+    opening and falls with rst.
+    """
+    rst, csmp, rst_n = [], [], []
+    for index, opening in enumerate(opened):
+        rst.append((opening, 0.0))
+        csmp.append((opening + SAMPLE_LAG, 0.0))
+        rst_n.append((opening + CLOCK_PERIOD / 2, vddd))
+        if index + 1 < len(opened):
+            start = opened[index + 1] - reset_length
+            if not start - SAMPLE_LEAD > opening + SAMPLE_LAG:
+                raise ValueError(f"frame {index + 1} is too short for the column's sample")
+            rst.append((start, vdd))
+            csmp.append((start - SAMPLE_LEAD, vdd))
+            rst_n.append((start, 0.0))
+    return level_steps(vdd, rst), level_steps(vdd, csmp), level_steps(0.0, rst_n)
 
 
 def _light(pixel, opened, reset_length, end):
@@ -178,7 +219,10 @@ def _light(pixel, opened, reset_length, end):
     if len(pixel.currents) != len(opened) or len(offs) != len(opened):
         raise ValueError(f"{pixel.name}: one photocurrent and light-off time a frame")
     first = opened[0] - reset_length
-    points = [(0.0, 0.0), (first, 0.0), (first + 1e-9, pixel.currents[0])]
+    if first > 0:
+        points = [(0.0, 0.0), (first, 0.0), (first + 1e-9, pixel.currents[0])]
+    else:
+        points = [(0.0, pixel.currents[0])]
     for index, opening in enumerate(opened):
         current = pixel.currents[index]
         last = opened[index + 1] - reset_length if index + 1 < len(opened) else end
@@ -190,7 +234,7 @@ def _light(pixel, opened, reset_length, end):
         if index + 1 < len(opened):
             following = pixel.currents[index + 1]
             points += [(last, level), (last + 1e-9, following)]
-    return _pwl(points)
+    return pwl(points)
 
 
 def _trips(group, opened, reset_length):
@@ -220,7 +264,7 @@ def load_subcircuit(count):
 
     return f"""\
 .subckt column_load_{count} smp pdn vbpc vcpc vdda vss
-* sample = smp and not pdn, as trim_mirror
+* sample = smp and not pdn, and its late copy, as trim_mirror
 xpdnn pdn_b pdn vss vss sg13_hv_nmos {fingers(1, 0.3)} l=0.45u
 xpdnp pdn_b pdn vdda vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
 xnand1 sample_b smp nand vss sg13_hv_nmos {fingers(1, 0.3)} l=0.45u
@@ -229,12 +273,17 @@ xnand3 sample_b smp vdda vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
 xnand4 sample_b pdn_b vdda vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
 xsmpn sample sample_b vss vss sg13_hv_nmos {fingers(1, 0.3)} l=0.45u
 xsmpp sample sample_b vdda vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
+xlaten sample_late_b sample vss vss sg13_hv_nmos {fingers(1, 0.3)} l=0.45u
+xlatep sample_late_b sample vdda vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
 
-* hold switches and the power-down pull-up of the held cascode gate
-xholdb vbp sample_b vbpc vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
-xholdcp vcp sample_b vcpc vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
-xholdcn vcp sample vcpc vss sg13_hv_nmos {fingers(1, 0.3)} l=0.45u
-xoff vcp pdn_b vdda vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
+* hold switches with their dummies, and the power-down pull-up of the held
+* cascode gate to pdn
+xholdb vbp sample_b vbpc vdda sg13_hv_pmos {fingers(1, 0.6)} l=0.4u
+xdummyb vbp sample vbp vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
+xlineb vbpc smp vbpc vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
+xholdc vcp sample vcpc vss sg13_hv_nmos {fingers(1, 0.6)} l=0.45u
+xdummyc vcp sample_late_b vcp vss sg13_hv_nmos {fingers(1, 0.3)} l=0.45u
+xoff vcp pdn_b pdn vdda sg13_hv_pmos {fingers(1, 0.3)} l=0.4u
 
 * held vbp: 46 units carry the code-16 current, 23 more are gate area only
 * (15 deselected trim units and the comparator's 8 stage-2 units)
@@ -321,7 +370,7 @@ def pixel_copies(folder, count):
     return path
 
 
-def _places(pixels, groups):
+def column_places(pixels, groups):
     places = sorted({0, *(pixel.position for pixel in pixels), *(group.position for group in groups)})
     if places[-1] > PIXELS or len(places) != 1 + len(pixels) + len(groups):
         raise ValueError(f"drawn pixels and load groups need places of their own in 1 to {PIXELS}")
@@ -330,99 +379,92 @@ def _places(pixels, groups):
     return places
 
 
-def _wires(places, wire):
-    # One pi section a stretch between neighbouring places, from the foot up
+def column_wires(places, wire):
+    # One pi section a stretch between neighbouring places, from the foot up.
+    # The rail goes on a pitch past the last pixel to its second feed, which
+    # meets the foot's supply node rail0.
     lines = []
     node_c = {place: 0.0 for place in places}
+    tc = f"tc1={METAL_TC:g}"
     for lower, upper in zip(places, places[1:]):
         pitches = upper - lower
-        lines.append(f"rrail{upper} rail{lower} rail{upper} {wire['rail_r'] * pitches:.5g}")
-        lines.append(f"rvbpc{upper} vbpc{lower} vbpc{upper} {wire['line_r'] * pitches:.5g}")
-        lines.append(f"rvcpc{upper} vcpc{lower} vcpc{upper} {wire['line_r'] * pitches:.5g}")
+        lines.append(f"rrail{upper} rail{lower} rail{upper} {wire['rail_r'] * pitches:.5g} {tc}")
+        lines.append(f"rvbpc{upper} vbpc{lower} vbpc{upper} {wire['line_r'] * pitches:.5g} {tc}")
+        lines.append(f"rvcpc{upper} vcpc{lower} vcpc{upper} {wire['line_r'] * pitches:.5g} {tc}")
         for place in (lower, upper):
             node_c[place] += pitches / 2
+    top = places[-1]
+    beyond = PIXELS + 1 - top
+    lines.append(f"rrailtop rail{top} rail0 {wire['rail_r'] * beyond:.5g} {tc}")
+    node_c[top] += beyond / 2
     for place in places:
-        lines.append(f"crail{place} rail{place} 0 {wire['rail_c'] * node_c[place]:.5g}")
-        lines.append(f"cvbpc{place} vbpc{place} 0 {wire['line_c'] * node_c[place]:.5g}")
-        lines.append(f"cvcpc{place} vcpc{place} 0 {wire['line_c'] * node_c[place]:.5g}")
+        rail_c = node_c[place] + (beyond / 2 if place == 0 else 0)
+        lines.append(f"crail{place} rail{place} 0 {wire['rail_c'] * rail_c:.5g}")
+    for place in places:
+        line_c = node_c[place] - (beyond / 2 if place == top else 0)
+        lines.append(f"cvbpc{place} vbpc{place} 0 {wire['line_c'] * line_c:.5g}")
+        lines.append(f"cvcpc{place} vcpc{place} 0 {wire['line_c'] * line_c:.5g}")
     return "\n".join(lines)
 
 
-def _trims(name, code):
+def trim_resistors(name, code):
     return "\n".join(f"rt{bit}_{name} {'high' if value else '0'} trim{bit}_{name} 1k"
                      for bit, value in zip((4, 3, 2, 1, 0), trim_bits(code)))
 
 
+def load_groups(groups, smp, pdn):
+    # Load group instances and their subcircuits; pdn names a node of each group
+    subcircuits = "".join(load_subcircuit(count) for count in sorted({g.count for g in groups}))
+    instances = [f"xload{index} {smp} {pdn.format(index=index)} vbpc{group.position} "
+                 f"vcpc{group.position} rail{group.position} 0 column_load_{group.count}"
+                 for index, group in enumerate(groups, 1)]
+    return subcircuits + "\n".join(instances)
+
+
 def column_probes(pixels):
     """Saved vectors of a column transient, by the names that the readers use."""
-    probes = {"vbpc_foot": "v(vbpc0)", "vcpc_foot": "v(vcpc0)", "rail_foot": "v(rail0)",
-              "bias_current": "i(vbias)"}
+    probes = {"rail_foot": "v(rail0)", "bias_current": "i(vbias)"}
     top = max(pixel.position for pixel in pixels)
-    probes.update({"vbpc_top": f"v(vbpc{top})", "vcpc_top": f"v(vcpc{top})",
-                   "rail_top": f"v(rail{top})"})
+    probes.update({"vbpc_top": f"v(vbpc{top})", "vcpc_top": f"v(vcpc{top})"})
     for pixel in pixels:
-        name = pixel.name
+        name, place = pixel.name, pixel.position
         probes.update({f"{name}_pd": f"v(pd_{name})", f"{name}_out": f"v(x{name}.xcore.out)",
                        f"{name}_done": f"v(done_{name})", f"{name}_vbp": f"v(x{name}.xcore.vbp)",
-                       f"{name}_vcp": f"v(x{name}.xcore.vcp)", f"{name}_supply": f"v(vdda_{name})",
-                       f"{name}_current": f"i(vsup_{name})"})
+                       f"{name}_vcp": f"v(x{name}.xcore.vcp)", f"{name}_line": f"v(vbpc{place})",
+                       f"{name}_rail": f"v(rail{place})"})
     return probes
 
 
 def column_deck(corner, header_text, pixels, groups, frames, pixel_file, counter_file,
                 reset_length=RESET_LENGTH, stop_level=None, max_step=MAX_STEPS[0]):
-    """Transient of the column: a pause, then frames of reset (the sample) and conversion.
+    """Transient of the column: frames of reset (the sample) and conversion.
 
-    The run starts in the sampling state. In the pause the reference stops
-    and two bench PMOS at the foot pull both lines, and through the closed
-    hold switches every held node, to vdda. rst then falls and rises again,
-    so the first frame samples from held nodes and lines at vdda, as after a
-    long pause. The light stays off until the first reset. Reset opens on a
-    rising clock edge and rst_n rises on the falling edge after it. With
-    stop_level the run ends once the last drawn pixel's pd has fallen below
-    it in the last frame.
+    The run starts from the operating point of a sampling column, rst and
+    csmp high, as after a long reset. Reset opens on a rising clock edge and
+    rst_n rises on the falling edge after it. With stop_level the run ends
+    once the last drawn pixel's pd has fallen below it in the last frame.
     """
     vdd, vddd = corner.vdd, corner.vddd
-    places = _places(pixels, groups)
+    places = column_places(pixels, groups)
     wire = wire_per_pitch(header_text)
     opened = openings(frames, reset_length)
     end = opened[-1] + frames[-1]
-
-    # rst high from the start, low at the end of the pause, then a reset a frame
-    rst = [(0.0, vdd), (PULL_STOP, vdd), (PULL_STOP + 1e-9, 0.0)]
-    rst_n = [(0.0, 0.0)]
-    for index, opening in enumerate(opened):
-        start = opening - reset_length
-        rst += [(start, 0.0), (start + 1e-9, vdd)]
-        if index:
-            rst_n += [(start, vddd), (start + 1e-9, 0.0)]
-        rst += [(opening, vdd), (opening + 1e-9, 0.0)]
-        release = opening + CLOCK_PERIOD / 2
-        rst_n += [(release, 0.0), (release + 1e-9, vddd)]
-    released = PULL_STOP + 50e-9
-    reference = [(0.0, REFERENCE_CURRENT), (PULL_START, REFERENCE_CURRENT), (PULL_START + 1e-9, 0.0),
-                 (released, 0.0), (released + 1e-9, REFERENCE_CURRENT)]
-    pull = [(0.0, vdd), (PULL_START, vdd), (PULL_START + 1e-9, 0.0), (released, 0.0),
-            (released + 1e-9, vdd)]
+    rst, csmp, rst_n = column_timing(opened, reset_length, vdd, vddd)
 
     groups_text = []
     for index, group in enumerate(groups, 1):
         trips = [(time, vdd * level) for time, level in _trips(group, opened, reset_length)]
-        groups_text.append(f"vpdn{index} pdns{index} 0 {_pwl(trips)}\n"
-                           f"rpdn{index} pdns{index} pdn{index} 1k\n"
-                           f"xload{index} rst pdn{index} vbpc{group.position} vcpc{group.position} "
-                           f"rail{group.position} 0 column_load_{group.count}")
-    subcircuits = "".join(load_subcircuit(count) for count in sorted({g.count for g in groups}))
+        groups_text.append(f"vpdn{index} pdns{index} 0 {pwl(trips)}\n"
+                           f"rpdn{index} pdns{index} pdn{index} 1k")
 
     pixels_text = []
     for index, pixel in enumerate(pixels, 1):
         name, place = pixel.name, pixel.position
         pixels_text.append(f"""\
-vsup_{name} rail{place} vdda_{name} 0
 xd_{name} 0 pd_{name} dantenna w=8u l=8u
 iph_{name} pd_{name} 0 {_light(pixel, opened, reset_length, end)}
-{_trims(name, pixel.trim_code)}
-x{name} vdda_{name} vddd 0 pd_{name} rst rst_n clk vbpc{place} vcpc{place}
+{trim_resistors(name, pixel.trim_code)}
+x{name} rail{place} vddd 0 pd_{name} rst rst_n clk vbpc{place} vcpc{place}
 + trim4_{name} trim3_{name} trim2_{name} trim1_{name} trim0_{name}
 + {' '.join(f'q{bit}_{name}' for bit in range(8))} done_{name} pixel_col_{index}""")
 
@@ -445,46 +487,36 @@ x{name} vdda_{name} vddd 0 pd_{name} rst rst_n clk vbpc{place} vcpc{place}
 {OPTIONS}
 * Runs stopped with a time step too small as a comparator tripped, and once
 * the step was cut no step passed the photodiode's convergence test. A tighter
-* charge tolerance keeps the steps into a trip short, and 1e14 ohm gives the
-* held nodes and the deselected drains, which float, a path to ground.
-.options chgtol=1e-15 rshunt=1e14
+* charge tolerance keeps the steps into a trip short. An rshunt of 1e14 ohm,
+* which once helped too, made the operating point fail on the drawn column.
+.options chgtol=1e-15
 
-* supplies, vdda entering the rail at the column's foot
+* supplies, vdda entering the rail at both ends of the column
 vdd rail0 0 {vdd}
 vddd vddd 0 {vddd}
 vhigh high 0 {vdd}
 
-* bench reference from its own supply, 32 copies of the pixel benches' NMOS
-* mirror, its input off during the pause
-vbench vb 0 {vdd}
-iin vb rd {_pwl(reference)}
-xr1 rd rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
-xr2 iref rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
-
-* column_bias at the foot, sampling while rst is high
+{COLUMN_REFERENCE.format(vdd=vdd)}
+* column_bias at the foot
 vbias rail0 supply_bias 0
-xbias iref rst vbpc0 vcpc0 supply_bias 0 column_bias
-
-* bench pull-ups of the lines, on only in the pause
-vpull pulls 0 {_pwl(pull)}
-rpull pulls pullg 1k
-xpullb vbpc0 pullg rail0 rail0 sg13_hv_pmos w=20u l=0.5u
-xpullc vcpc0 pullg rail0 rail0 sg13_hv_pmos w=20u l=0.5u
+xbias iref csmp vbpc0 vcpc0 supply_bias 0 column_bias
 
 * rail and bias lines
-{_wires(places, wire)}
+{column_wires(places, wire)}
 
 * controls through 1 kOhm with 1 ns edges
 vclk ck 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 rclk ck clk 1k
-vrst rs 0 {_pwl(rst)}
+vrst rs 0 {pwl(rst)}
 rrst rs rst 1k
-vrstn rn 0 {_pwl(rst_n)}
+vcsmp cs 0 {pwl(csmp)}
+rcsmp cs csmp 1k
+vrstn rn 0 {pwl(rst_n)}
 rrstn rn rst_n 1k
 
 * load groups
-{subcircuits}
 {chr(10).join(groups_text)}
+{load_groups(groups, "rst", "pdn{index}")}
 
 * drawn pixels, each with its photodiode and its own counter
 {chr(10).join(pixels_text)}
@@ -502,29 +534,36 @@ wrdata waves.txt {' '.join(probes.values())}
     return deck, opened
 
 
-def column_trip_deck(corner, header_text, pixels, groups):
-    """DC of the column in its sampling state, then a sweep of each drawn pixel's pd.
-
-    Each drawn pixel is core_col with smp held high, so that it stays on the
-    lines. The operating point gives the settled lines and held nodes. Each
-    sweep turns one pixel's reset device off and drives its pd through 1 kOhm,
-    with the latch held cleared as the comparator's load.
-    """
-    vdd = corner.vdd
-    places = _places(pixels, groups)
-    wire = wire_per_pitch(header_text)
-    parts, sweeps, settled = [], [], []
+def _trip_pixels(pixels, corner, smp, inputs):
+    # core_col of each drawn pixel with its reset device off, its latch held
+    # cleared, and its pd driven through 1 kOhm from the source named by inputs
+    parts = []
     for pixel in pixels:
         name, place = pixel.name, pixel.position
         parts.append(f"""\
 xd_{name} 0 pd_{name} dantenna w=8u l=8u
-vrp_{name} rps_{name} 0 {{{vdd}*(1 - on_{name})}}
-rrp_{name} rps_{name} rstpd_{name} 1k
-vin_{name} in_{name} 0 0.8
-rin_{name} in_{name} pd_{name} {{1e3 + (1 - on_{name})*1e12}}
-{_trims(name, pixel.trim_code)}
-x{name} pd_{name} rstpd_{name} latch smp vbpc{place} vcpc{place}
+{inputs(name)}
+rin_{name} in_{name} pd_{name} 1k
+{trim_resistors(name, pixel.trim_code)}
+x{name} pd_{name} 0 latch {smp} vbpc{place} vcpc{place}
 + trim4_{name} trim3_{name} trim2_{name} trim1_{name} trim0_{name} done_{name} rail{place} 0 core_col""")
+    return "\n".join(parts)
+
+
+def column_trip_deck(corner, header_text, pixels, groups):
+    """DC of the column in its sampling state, then a sweep of each drawn pixel's pd.
+
+    Each drawn pixel is core_col with smp and csmp held high, so that it
+    stays on the lines. The operating point gives the settled lines, held
+    nodes and rail. Each sweep drives one pixel's pd through 1 kOhm while
+    the others sit well above their trip.
+    """
+    vdd = corner.vdd
+    places = column_places(pixels, groups)
+    wire = wire_per_pitch(header_text)
+    settled, sweeps = [], []
+    for pixel in pixels:
+        name, place = pixel.name, pixel.position
         settled.append(f"""\
 let settled_{name}_vbp = v(x{name}.vbp)
 let settled_{name}_vcp = v(x{name}.vcp)
@@ -533,43 +572,34 @@ echo "settled_{name}_vbp = $&settled_{name}_vbp"
 echo "settled_{name}_vcp = $&settled_{name}_vcp"
 echo "settled_{name}_drop = $&settled_{name}_drop\"""")
         sweeps.append(f"""\
-alterparam on_{name}=1
-reset
 dc vin_{name} 0.45 1.25 5m
 meas dc coarse find v(in_{name}) when v(x{name}.out)={vdd / 2} cross=1
 let lo = coarse - 0.006
 let hi = coarse + 0.006
 dc vin_{name} $&lo $&hi 40u
 let source = i(vin_{name})
-wrdata trip_{name}.txt v(x{name}.out) v(done_{name}) source
-alterparam on_{name}=0""")
+wrdata trip_{name}.txt v(x{name}.out) v(done_{name}) source""")
 
-    groups_text = "\n".join(
-        f"xload{index} smp 0 vbpc{group.position} vcpc{group.position} rail{group.position} 0 "
-        f"column_load_{group.count}" for index, group in enumerate(groups, 1))
-    subcircuits = "".join(load_subcircuit(count) for count in sorted({g.count for g in groups}))
-    switches = " ".join(f"on_{pixel.name}=0" for pixel in pixels)
     return f"""* column in its sampling state, trip sweeps
 .include {corner.header}
 .include {corner.netlist}
-.param {switches}
 .options method=gear reltol=1e-4
 
 vdd rail0 0 {vdd}
 vhigh high 0 {vdd}
-{COLUMN_REFERENCE.format(vdd=vdd, current=REFERENCE_CURRENT)}
-* smp held high, latches held cleared, through 1 kOhm
+{COLUMN_REFERENCE.format(vdd=vdd)}
+* smp and csmp held high, latches held cleared, through 1 kOhm
 vsmp ss 0 {vdd}
 rsmp ss smp 1k
+rcsmp ss csmp 1k
 rlatch high latch 1k
-xbias iref smp vbpc0 vcpc0 rail0 0 column_bias
+xbias iref csmp vbpc0 vcpc0 rail0 0 column_bias
 
-{_wires(places, wire)}
+{column_wires(places, wire)}
 
-{subcircuits}
-{groups_text}
+{load_groups(groups, "smp", "0")}
 
-{chr(10).join(parts)}
+{_trip_pixels(pixels, corner, "smp", lambda name: f"vin_{name} in_{name} 0 1.3")}
 
 .control
 set wr_singlescale
@@ -581,9 +611,91 @@ op
 """
 
 
+def held_trip_deck(corner, header_text, pixels, groups, starts, held=True, max_step=10e-9):
+    """Transient of the column from its sampling state, each drawn pixel's pd ramped
+    slowly down through its trip.
+
+    With held, smp falls at HOLD_START and csmp a clock period later, so
+    each pixel converts on its held bias as in a frame; otherwise both stay
+    high and the ramp gives the sampling trip under the same slope. Each pd
+    starts at its pixel's entry of starts (V) and falls RAMP_SPAN twice.
+    """
+    vdd = corner.vdd
+    places = column_places(pixels, groups)
+    wire = wire_per_pitch(header_text)
+    stop = RAMP_START + 2 * RAMP_SPAN / RAMP_SLOPE
+    if held:
+        smp = pwl(level_steps(vdd, [(HOLD_START, 0.0)]))
+        csmp = pwl(level_steps(vdd, [(HOLD_START + SAMPLE_LAG, 0.0)]))
+    else:
+        smp = csmp = pwl(level_steps(vdd, []) + [(stop, vdd)])
+
+    def ramp(name):
+        start = starts[name]
+        points = [(0.0, start), (RAMP_START, start), (stop, start - 2 * RAMP_SPAN)]
+        return f"vin_{name} in_{name} 0 {pwl(points)}"
+
+    probes = [f"v(x{p.name}.out) v(pd_{p.name}) v(x{p.name}.vbp) v(vbpc{p.position}) "
+              f"v(x{p.name}.vcp) v(done_{p.name})" for p in pixels]
+    return f"""* column held trip, slow input ramps {'after the sample' if held else 'while sampling'}
+.include {corner.header}
+.include {corner.netlist}
+{OPTIONS}
+
+vdd rail0 0 {vdd}
+vhigh high 0 {vdd}
+{COLUMN_REFERENCE.format(vdd=vdd)}
+* smp and csmp through 1 kOhm with 1 ns edges, latches held cleared
+vsmp ss 0 {smp}
+rsmp ss smp 1k
+vcsmp cs 0 {csmp}
+rcsmp cs csmp 1k
+rlatch high latch 1k
+xbias iref csmp vbpc0 vcpc0 rail0 0 column_bias
+
+{column_wires(places, wire)}
+
+{load_groups(groups, "smp", "0")}
+
+{_trip_pixels(pixels, corner, "smp", ramp)}
+
+.control
+set wr_singlescale
+save {' '.join(probes)}
+tran 2n {stop:.10g} 0 {max_step:.3g}
+wrdata held.txt {' '.join(probes)}
+.endc
+.end
+"""
+
+
+def run_stepped(folder, name, deck_for, steps):
+    """Run the deck that deck_for(max_step) gives, again at the next largest step if
+    ngspice stops with a time step too small."""
+    for attempt, max_step in enumerate(steps):
+        try:
+            return run_ngspice(folder, name, deck_for(max_step))
+        except MeasurementError as error:
+            if "timestep too small" not in str(error).lower() or attempt + 1 == len(steps):
+                raise
+            print(f"  {name} stalled at a {max_step * 1e9:.0f} ns largest step; again at "
+                  f"{steps[attempt + 1] * 1e9:.0f} ns", flush=True)
+
+
+def held_columns(pixels):
+    """Names of the columns that held_trip_deck writes."""
+    return [f"{p.name}_{part}" for p in pixels
+            for part in ("out", "pd", "vbp", "line", "vcp", "done")]
+
+
 def held_offset(t, held, settled, opening):
     """Held node less its settled value (V) when reset opens."""
     return value_at(t, held, opening) - settled
+
+
+def held_step(t, held, line, opening, delay=STEP_DELAY):
+    """Held node delay after the opening less the line just before it (V)."""
+    return value_at(t, held, opening + delay) - value_at(t, line, opening - 2e-9)
 
 
 def settle_time(t, v, settled, start, stop, band):
@@ -636,12 +748,6 @@ def window_mean(t, y, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.interp(times, t, y)
     return float(np.trapezoid(values, times) / (stop - start))
-
-
-def idle_window(done, period=CLOCK_PERIOD, delay=IDLE_DELAY, periods=IDLE_PERIODS):
-    """Whole clock periods from the first rising edge at least delay after done."""
-    start = math.ceil((done + delay) / period - 1e-9) * period
-    return start, start + periods * period
 
 
 def worst(values):

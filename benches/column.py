@@ -11,10 +11,12 @@ from dataclasses import replace
 
 from balpix import MeasurementError
 from balpix.bench import corner_from_environment, run_ngspice, write_spiceinit
-from balpix.column import (IDLE_DELAY, IDLE_PERIODS, MAX_STEPS, PIXELS, RESET_LENGTH, Drawn,
-                           LoadGroup, column_deck, column_probes, column_trip_deck,
-                           counter_copies, excursion, held_offset, idle_window, light_off_time,
-                           merge_parallel, pixel_copies, settle_time, trip_level, window_mean, worst)
+from balpix.column import (HOLD_START, MAX_STEPS, PIXELS, RAMP_SPAN, RAMP_START,
+                           RAMP_STEPS, REFERENCE_CURRENT, RESET_LENGTH, STEP_DELAY, Drawn,
+                           LoadGroup, column_deck, column_probes, column_trip_deck, counter_copies,
+                           excursion, held_columns, held_offset, held_step, held_trip_deck,
+                           light_off_time, merge_parallel, pixel_copies, run_stepped, settle_time,
+                           trip_level, window_mean, worst)
 from balpix.decks import CLOCK_PERIOD
 from balpix.measure import (binary_code, crossing_time, formula_code, mean_along,
                             photocurrent_for_code, trip_point, value_at)
@@ -23,20 +25,20 @@ from balpix.spicedata import read_figures, read_wrdata
 
 WORKERS = min(3, len(os.sched_getaffinity(0)))
 
-# Drawn pixels at the far end: name, place from the foot, trim code, target code.
-# The highlight takes HIGHLIGHT_CURRENT in place of a code.
-DRAWN = [("low", 62, 31, 15), ("dim", 63, 0, 232), ("highlight", 64, 16, None)]
+# Drawn pixels at the middle of the column, the far end from both rail feeds:
+# name, place from the foot, trim code, target code. The highlight takes
+# HIGHLIGHT_CURRENT in place of a code.
+DRAWN = [("low", 31, 31, 15), ("dim", 32, 0, 232), ("highlight", 33, 16, None)]
 HIGHLIGHT_CURRENT = 1e-6
 
 # The other 61 pixels in four groups, each at its centre, and the times after
 # the opening at which they trip in a bright scene
-GROUPS = [(15, 8), (15, 23), (15, 38), (16, 54)]
+GROUPS = [(15, 8), (15, 23), (15, 41), (16, 56)]
 BRIGHT_TRIPS = (1.2e-6, 1.6e-6, 2.4e-6, 4.0e-6)
 
 SETTLE_BAND = 0.5e-3
 DIM_CODE = 232
-FIRST_WINDOW = math.ceil(DIM_CODE * 1.08 + 10) * CLOCK_PERIOD
-LAST_WINDOW = FIRST_WINDOW + math.ceil(IDLE_DELAY / CLOCK_PERIOD + IDLE_PERIODS + 2) * CLOCK_PERIOD
+WINDOW = math.ceil(DIM_CODE * 1.08 + 10) * CLOCK_PERIOD
 
 
 def folder_for(corner, name):
@@ -46,12 +48,16 @@ def folder_for(corner, name):
     return folder
 
 
+def drawn_still():
+    return [Drawn(name, place, trim, []) for name, place, trim, _ in DRAWN]
+
+
 def trip_run(corner, header):
-    """Settled lines and held nodes in the sampling state, and each drawn pixel's trip point."""
-    pixels = [Drawn(name, place, trim, []) for name, place, trim, _ in DRAWN]
+    """Settled lines, held nodes and rail in the sampling state, and each drawn pixel's
+    sampling trip point from a DC sweep."""
     groups = [LoadGroup(count, place, []) for count, place in GROUPS]
     folder = folder_for(corner, "trips")
-    run_ngspice(folder, "trips", column_trip_deck(corner, header, pixels, groups))
+    run_ngspice(folder, "trips", column_trip_deck(corner, header, drawn_still(), groups))
     names = [f"settled_{name}_{part}" for name, *_ in DRAWN for part in ("vbp", "vcp", "drop")]
     settled = read_figures(folder / "trips.log", names)
 
@@ -63,6 +69,28 @@ def trip_run(corner, header):
         trips[name] = trip_point(sweep["x"], sweep["out"], corner.vdd, direction="rising")
         source = max(source, abs(value_at(sweep["x"], sweep["source"], trips[name])))
     return settled, trips, source
+
+
+def ramp_run(corner, header, starts, held):
+    """Trip point of each drawn pixel under a slow falling ramp, held or sampling, and
+    for the held run the held vbp step at the sample's end."""
+    name = "held" if held else "sampling"
+    groups = [LoadGroup(count, place, []) for count, place in GROUPS]
+    folder = folder_for(corner, name)
+    run_stepped(folder, name,
+                lambda step: held_trip_deck(corner, header, drawn_still(), groups, starts, held,
+                                            step), RAMP_STEPS)
+    waves = read_wrdata(folder / "held.txt", held_columns(drawn_still()))
+    trips, steps = {}, {}
+    for pixel, *_ in DRAWN:
+        if max(waves[f"{pixel}_done"]) > corner.vdd / 2:
+            raise MeasurementError(f"latch of {pixel} set during its ramp")
+        trips[pixel] = trip_level(waves["x"], waves[f"{pixel}_pd"], waves[f"{pixel}_out"],
+                                  corner.vdd, RAMP_START)
+        if held:
+            steps[pixel] = held_step(waves["x"], waves[f"{pixel}_vbp"], waves[f"{pixel}_line"],
+                                     HOLD_START)
+    return trips, steps
 
 
 def cd_run(corner, header, trips, dark_v, dark_i):
@@ -95,17 +123,10 @@ def column_run(corner, header, name, pixels, groups, frames):
     folder = folder_for(corner, name)
     pixel_file = pixel_copies(folder, len(pixels))
     counter_file = counter_copies(folder, len(pixels))
-    for attempt, max_step in enumerate(MAX_STEPS):
-        deck, opened = column_deck(corner, header, pixels, groups, frames, pixel_file,
-                                   counter_file, max_step=max_step)
-        try:
-            run_ngspice(folder, name, deck)
-            break
-        except MeasurementError as error:
-            if "timestep too small" not in str(error).lower() or attempt + 1 == len(MAX_STEPS):
-                raise
-            print(f"  {name} stalled at a {max_step * 1e9:.0f} ns largest step; again at "
-                  f"{MAX_STEPS[attempt + 1] * 1e9:.0f} ns", flush=True)
+    _, opened = column_deck(corner, header, pixels, groups, frames, pixel_file, counter_file)
+    run_stepped(folder, name,
+                lambda step: column_deck(corner, header, pixels, groups, frames, pixel_file,
+                                         counter_file, max_step=step)[0], MAX_STEPS)
     waves = read_wrdata(folder / "waves.txt", list(column_probes(pixels)))
     bits = read_figures(folder / f"{name}.log",
                         [f"{pixel.name}_q{bit}" for pixel in pixels for bit in range(8)])
@@ -150,24 +171,39 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         trips_run = pool.submit(trip_run, corner, header)
         dark_v, dark_i = pool.submit(dark_curve, corner).result()
-        settled, trips, source = trips_run.result()
-    for name, *_ in DRAWN:
-        print(f"{name}_vtrip_mv = {trips[name] * 1e3:.3f}")
+        settled, sampling, source = trips_run.result()
     print(f"vtrip_source_current_na = {source * 1e9:.6f}")
     for name, *_ in DRAWN:
         print(f"{name}_settled_vbp_v = {settled[f'settled_{name}_vbp']:.6f}")
-    print(f"settled_vcpc_v = {settled['settled_highlight_vcp']:.6f}")
-    print(f"settled_drop_mv = {settled['settled_highlight_drop'] * 1e3:.3f}")
+    print(f"settled_vcpc_v = {settled['settled_dim_vcp']:.6f}")
 
-    # Measure C_D on pd under the test current, every drawn pixel in one run
-    readings = cd_run(corner, header, trips, dark_v, dark_i)
+    # Ramp every pd through its trip after a sample and while sampling, and
+    # measure C_D under the test current, side by side
+    starts = {name: sampling[name] + RAMP_SPAN for name, *_ in DRAWN}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        held_run = pool.submit(ramp_run, corner, header, starts, True)
+        sampling_run = pool.submit(ramp_run, corner, header, starts, False)
+        cd = pool.submit(cd_run, corner, header, sampling, dark_v, dark_i)
+        trips, hold_steps = held_run.result()
+        ramped, _ = sampling_run.result()
+        readings = cd.result()
+    shifts = []
+    for name, *_ in DRAWN:
+        shifts.append(trips[name] - ramped[name])
+        print(f"{name}_vtrip_dc_mv = {sampling[name] * 1e3:.3f}")
+        print(f"{name}_vtrip_sampling_mv = {ramped[name] * 1e3:.3f}")
+        print(f"{name}_vtrip_mv = {trips[name] * 1e3:.3f}")
+        print(f"{name}_held_shift_mv = {shifts[-1] * 1e3:.4f}")
+        print(f"{name}_ramp_step_mv = {hold_steps[name] * 1e3:.4f}")
+    print(f"held_shift_mv = {worst(shifts) * 1e3:.4f}")
     for name, *_ in DRAWN:
         v_pd0, c_d, _ = readings[name]
         print(f"{name}_cd_ff = {c_d * 1e15:.3f}")
         print(f"{name}_cd_vpd0_v = {v_pd0:.5f}")
 
-    # Light each drawn pixel for its code, and turn the light off once pd is
-    # well below the trip, so that no bright pixel forward-biases its junction
+    # Light each drawn pixel for its code against its held trip, and turn the
+    # light off once pd is well below it, so that no bright pixel
+    # forward-biases its junction
     bright, dark = [], []
     for name, place, trim, target in DRAWN:
         v_pd0, c_d, dark_current = readings[name]
@@ -188,43 +224,58 @@ def main():
     # Run the bright scene for two frames and the dark one for its first, side by side
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = {"bright": pool.submit(column_run, corner, header, "bright", bright,
-                                      bright_groups, [FIRST_WINDOW, LAST_WINDOW]),
+                                      bright_groups, [WINDOW, WINDOW]),
                 "dark": pool.submit(column_run, corner, header, "dark", dark, dark_groups,
-                                    [FIRST_WINDOW])}
+                                    [WINDOW])}
         runs = {name: run.result() for name, run in runs.items()}
     scenes = {"bright": bright, "dark": dark}
 
-    # Settling of every drawn pixel's held vbp when reset opens, first and next frame
+    # Settling of every drawn pixel's held vbp when reset opens. The first
+    # frame follows the operating point; the bright scene's second follows a
+    # whole frame with the reference stepped down.
     first, following = [], []
+    steps = list(hold_steps.values())
     for scene, (waves, _, opened, _) in runs.items():
         for pixel in scenes[scene]:
             target = settled[f"settled_{pixel.name}_vbp"]
             for frame, opening in enumerate(opened):
+                tag = f"{scene}_{pixel.name}_frame{frame + 1}"
                 offset = held_offset(waves["x"], waves[f"{pixel.name}_vbp"], target, opening)
                 (following if frame else first).append(offset)
-                print(f"{scene}_{pixel.name}_frame{frame + 1}_vbp_offset_mv = {offset * 1e3:.4f}")
+                print(f"{tag}_vbp_offset_mv = {offset * 1e3:.4f}")
 
-    # Time from the first reset's start until every held vbp stays within the row's 0.5 mV
+                # A pixel that has tripped by then has coupled its power-down into vbp
+                if value_at(waves["x"], waves[f"{pixel.name}_done"], opening + STEP_DELAY) > vdd / 2:
+                    print(f"  {tag}: tripped within {STEP_DELAY * 1e9:.0f} ns, no step read")
+                    continue
+                step = held_step(waves["x"], waves[f"{pixel.name}_vbp"],
+                                 waves[f"{pixel.name}_line"], opening)
+                steps.append(step)
+                print(f"{tag}_vbp_step_mv = {step * 1e3:.4f}")
+
+    # Time from the second reset's start until every held vbp stays within the row's 0.5 mV
     waves, _, opened, _ = runs["bright"]
-    start = opened[0] - RESET_LENGTH
+    start = opened[-1] - RESET_LENGTH
     times = [settle_time(waves["x"], waves[f"{pixel.name}_vbp"],
-                         settled[f"settled_{pixel.name}_vbp"], start, opened[0], SETTLE_BAND)
+                         settled[f"settled_{pixel.name}_vbp"], start, opened[-1], SETTLE_BAND)
              for pixel in scenes["bright"]]
-    print(f"settle_first_us = {max(times) * 1e6:.3f}")
+    print(f"settle_next_us = {max(times) * 1e6:.3f}")
     print(f"settling_first_mv = {worst(first) * 1e3:.4f}")
     print(f"settling_next_mv = {worst(following) * 1e3:.4f}")
     print(f"settling_mv = {worst(first + following) * 1e3:.4f}")
+    print(f"vbp_step_mv = {worst(steps) * 1e3:.4f}")
 
-    # Far-end vdda drop when each sample ends
-    drops = []
+    # Far-end vdda drop at the middle of the column when each sample ends, and settled
+    drops = [settled[f"settled_{name}_drop"] for name, *_ in DRAWN]
     for scene, (waves, _, opened, _) in runs.items():
         for frame, opening in enumerate(opened):
-            drop = (value_at(waves["x"], waves["rail_foot"], opening)
-                    - value_at(waves["x"], waves["rail_top"], opening))
+            drop = max(value_at(waves["x"], waves["rail_foot"], opening)
+                       - value_at(waves["x"], waves[f"{name}_rail"], opening)
+                       for name, *_ in DRAWN)
             drops.append(drop)
-            print(f"{scene}_frame{frame + 1}_vdda_drop_mv = {drop * 1e3:.3f}")
-    print(f"vdda_drop_mv = {max(drops) * 1e3:.3f}")
-    print(f"vdda_drop_change_mv = {(max(drops) - min(drops)) * 1e3:.4f}")
+            print(f"{scene}_frame{frame + 1}_vdda_drop_mv = {drop * 1e3:.4f}")
+    print(f"settled_drop_mv = {max(drops[:len(DRAWN)]) * 1e3:.4f}")
+    print(f"vdda_drop_mv = {worst(drops) * 1e3:.4f}")
 
     # Trip point of the dim pixel in the first frame, with bright and with dark
     # neighbours; both scenes are alike until that frame's reset opens
@@ -241,22 +292,26 @@ def main():
     latched = sum(value_at(waves["x"], waves[f"{pixel.name}_done"], start) > vdd / 2
                   for pixel in scenes["bright"])
     print(f"latched_at_reset = {latched}")
-    for line, target in (("vbpc", settled["settled_highlight_vbp"]),
-                         ("vcpc", settled["settled_highlight_vcp"])):
+    for line, target in (("vbpc", settled["settled_dim_vbp"]),
+                         ("vcpc", settled["settled_dim_vcp"])):
         trace = waves[f"{line}_top"]
         print(f"{line}_peak_mv = {excursion(waves['x'], trace, target, start, opened[-1]) * 1e3:.3f}")
         print(f"{line}_end_mv = {held_offset(waves['x'], trace, target, opened[-1]) * 1e3:.4f}")
 
-    # Conversion of each drawn pixel in the last frame, against its own trip point and C_D
+    # The column's share of the power over the whole second frame, reference included
+    frame_start, frame_end = opened[-1] - RESET_LENGTH, waves["x"][-1]
+    supply = window_mean(waves["x"], waves["rail_foot"] * waves["bias_current"], frame_start,
+                         frame_end)
+    print(f"column_share_uw = {(supply + vdd * REFERENCE_CURRENT) / PIXELS * 1e6:.4f}")
+
+    # Conversion of each drawn pixel in the last frame, against its own held trip and C_D
     errors = []
-    results = {}
     for scene, run in runs.items():
         for pixel in scenes[scene]:
             if not pixel.currents[-1] > 0:
                 continue
             _, c_d, _ = readings[pixel.name]
             result = convert(corner, run, pixel, trips[pixel.name], c_d, dark_v, dark_i)
-            results[(scene, pixel.name)] = result
             errors.append(result["error"])
             tag = f"{scene}_{pixel.name}"
             print(f"  {tag}: code {result['code']}, formula {result['formula']:.2f}", flush=True)
@@ -266,25 +321,6 @@ def main():
             print(f"{tag}_id_na = {result['current'] * 1e9:.4f}")
             print(f"{tag}_delay_ns = {result['delay'] * 1e9:.2f}")
     print(f"error_lsb = {worst(errors):.4f}")
-
-    # Power and idle current of each drawn pixel from vdda, with its share of column_bias.
-    # The counter runs through d_cosim, so no logic power is in these.
-    waves, _, opened, _ = runs["bright"]
-    t = waves["x"]
-    start = opened[-1] - RESET_LENGTH
-    for pixel in scenes["bright"]:
-        done = results[("bright", pixel.name)]["done"]
-        own = window_mean(t, waves[f"{pixel.name}_supply"] * waves[f"{pixel.name}_current"],
-                          start, done)
-        share = window_mean(t, waves["rail_foot"] * waves["bias_current"], start, done) / PIXELS
-        idle_start, idle_stop = idle_window(done)
-        idle_own = window_mean(t, waves[f"{pixel.name}_current"], idle_start, idle_stop)
-        idle_share = window_mean(t, waves["bias_current"], idle_start, idle_stop) / PIXELS
-        print(f"{pixel.name}_power_uw = {(own + share) * 1e6:.4f}")
-        print(f"{pixel.name}_pixel_power_uw = {own * 1e6:.4f}")
-        print(f"{pixel.name}_idle_ua = {(idle_own + idle_share) * 1e6:.6f}")
-        print(f"{pixel.name}_pixel_idle_ua = {idle_own * 1e6:.6f}")
-    print("  power and idle are analog only: the counter runs through d_cosim")
 
     for scene, run in runs.items():
         print(f"{scene}_run_s = {run[3]:.1f}")

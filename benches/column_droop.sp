@@ -10,16 +10,19 @@ vdd vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vhigh high 0 {vdd}
 
-* bench reference, 32 copies of the pixel benches' 0.5 uA NMOS mirror
+* bench reference from its own supply, a PMOS mirror sourcing 1 uA into iref
 vbench vb 0 {vdd}
-iin vb rd 16u
-xr1 rd rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
-xr2 iref rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
+iin rd 0 1u
+xr1 rd rd vb vb sg13_hv_pmos w=4u l=10u
+xr2 iref rd vb vb sg13_hv_pmos w=4u l=10u
 
-* smp and the latch's reset high for 2 us, then the hold, through 1 kOhm with 1 ns edges
+* smp and the latch's reset high for 2 us, then the hold, and csmp a clock
+* period later, through 1 kOhm with 1 ns edges
 vsmp ss 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rsmp ss smp 1k
 rlatch ss rst_latch 1k
+vcsmp cs 0 pwl(0 {vdd} 2.1u {vdd} 2.101u 0)
+rcsmp cs csmp 1k
 
 * reset devices off, pd held well above the trip through 1 kOhm
 rrstpd 0 rst_pd 1k
@@ -40,7 +43,7 @@ rt1_31 high trim1_31 1k
 rt0_31 high trim0_31 1k
 
 * column_bias and the wires of a 64-pixel column's lines, 2.3 mm at about 0.16 fF/um
-xbias iref smp vbpc vcpc vdda 0 column_bias
+xbias iref csmp vbpc vcpc vdda 0 column_bias
 cwb vbpc 0 0.36p
 cwc vcpc 0 0.36p
 
@@ -52,21 +55,24 @@ xshift31 done31 stop31 vdda vddd 0 level_shifter
 
 .control
 set num_threads=1
-save v(xcode0.vbp) v(xcode31.vbp) v(xcode0.vcp) v(xcode31.vcp) v(done0) v(done31) v(vbpc) v(vdda)
+save v(xcode0.vbp) v(xcode31.vbp) v(xcode0.vcp) v(xcode31.vcp) v(done0) v(done31) v(vbpc) v(vcpc) v(vdda)
 tran 10n 28u 0 100n
 
-* from 0.1 us after smp falls, once the hold switch has settled, for 25.5 us
+* from 0.2 us after smp falls, once csmp has fallen and the lines have
+* stepped, for 25.5 us
 let half = v(vdda)[0]/2
 set halfv = "$&half"
-meas tran vbp0_start find v(xcode0.vbp) at=2.1u
-meas tran vbp0_end find v(xcode0.vbp) at=27.6u
-meas tran vbp31_start find v(xcode31.vbp) at=2.1u
-meas tran vbp31_end find v(xcode31.vbp) at=27.6u
-meas tran vcp0_start find v(xcode0.vcp) at=2.1u
-meas tran vcp0_end find v(xcode0.vcp) at=27.6u
-meas tran vcp31_start find v(xcode31.vcp) at=2.1u
-meas tran vcp31_end find v(xcode31.vcp) at=27.6u
-meas tran sampled_vbpc find v(vbpc) at=1.9u
+meas tran vbp0_start find v(xcode0.vbp) at=2.2u
+meas tran vbp0_end find v(xcode0.vbp) at=27.7u
+meas tran vbp31_start find v(xcode31.vbp) at=2.2u
+meas tran vbp31_end find v(xcode31.vbp) at=27.7u
+meas tran vcp0_start find v(xcode0.vcp) at=2.2u
+meas tran vcp0_end find v(xcode0.vcp) at=27.7u
+meas tran vcp31_start find v(xcode31.vcp) at=2.2u
+meas tran vcp31_end find v(xcode31.vcp) at=27.7u
+meas tran sampled_vbpc find v(vbpc) at=1.99u
+meas tran sampled_vcpc find v(vcpc) at=1.99u
+meas tran held_vbpc find v(vbpc) at=2.2u
 
 * Neither pixel may trip, or the hold is no conversion
 let done_max = vecmax(v(done0)) + vecmax(v(done31))
@@ -82,8 +88,11 @@ let droop_mv = (abs(droop_code0_mv) + abs(droop_code31_mv) + abs(abs(droop_code0
 let vcp_drift_code0_mv = (vcp0_end - vcp0_start)*1000
 let vcp_drift_code31_mv = (vcp31_end - vcp31_start)*1000
 let vcp_drift_mv = (abs(vcp_drift_code0_mv) + abs(vcp_drift_code31_mv) + abs(abs(vcp_drift_code0_mv) - abs(vcp_drift_code31_mv)))/2
-let injection_code0_mv = (vbp0_start - sampled_vbpc)*1000
-let injection_code31_mv = (vbp31_start - sampled_vbpc)*1000
+let step_code0_mv = (vbp0_start - sampled_vbpc)*1000
+let step_code31_mv = (vbp31_start - sampled_vbpc)*1000
+let step_mv = (abs(step_code0_mv) + abs(step_code31_mv) + abs(abs(step_code0_mv) - abs(step_code31_mv)))/2
+let vcp_step_code0_mv = (vcp0_start - sampled_vcpc)*1000
+let line_step_mv = (held_vbpc - sampled_vbpc)*1000
 
 echo "droop_mv = $&droop_mv"
 echo "droop_code0_mv = $&droop_code0_mv"
@@ -91,7 +100,10 @@ echo "droop_code31_mv = $&droop_code31_mv"
 echo "vcp_drift_mv = $&vcp_drift_mv"
 echo "vcp_drift_code0_mv = $&vcp_drift_code0_mv"
 echo "vcp_drift_code31_mv = $&vcp_drift_code31_mv"
-echo "injection_code0_mv = $&injection_code0_mv"
-echo "injection_code31_mv = $&injection_code31_mv"
+echo "step_mv = $&step_mv"
+echo "step_code0_mv = $&step_code0_mv"
+echo "step_code31_mv = $&step_code31_mv"
+echo "vcp_step_code0_mv = $&vcp_step_code0_mv"
+echo "line_step_mv = $&line_step_mv"
 .endc
 .end

@@ -9,34 +9,36 @@
 vdd vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 
-* column_bias and the other 63 pixels' gates on their own source. The
-* feed's 10 Ohm puts their 30 pF of gate and junction on a node, because on
-* the source's own branch they stop the step at clock edges at ff_hot.
+* column_bias on its own source. The other 63 pixels only load the lines
+* with gate and junction, which carries no current once they are held, so
+* they are left out here and the column's hold current is shared by 64.
 vcol colsrc 0 pwl(0 0 1u {vdd})
 rcol colsrc vddcol 10
 
-* bench reference from its own supply, 32 copies of the pixel benches' mirror
+* bench reference from its own supply, a PMOS mirror sourcing 1 uA into
+* iref, which the column's share counts
 vbench vb 0 {vdd}
-iin vb rd 16u
-xr1 rd rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
-xr2 iref rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
+iin rd 0 1u
+xr1 rd rd vb vb sg13_hv_pmos w=4u l=10u
+xr2 irefs rd vb vb sg13_hv_pmos w=4u l=10u
+viref irefs iref 0
 
 * photodiode, 8 x 8 um junction, photocurrent for a code near 250
 xd 0 pd dantenna w=8u l=8u
 iph pd 0 {id}
 
 * controls through 1 kOhm with 1 ns edges
-* rst stays high for the stated reset length of 5 us once the supplies are
-* up. Reset opens on the rising clock edge at topen and rst_n rises on the
-* falling edge after it, so the opening edge is not counted. rst_b closes
-* the other pixels' hold switches while rst is high. The clock keeps
-* running after the trip.
+* rst stays high for 5 us once the supplies are up, the first reset after
+* power-up. Reset opens on the rising clock edge at topen and rst_n rises on
+* the falling edge after it, so the opening edge is not counted. csmp, the
+* column's sample, falls a clock period after rst. The clock keeps running
+* after the trip.
 vclk ck 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 rclk ck clk 1k
 vrst rs 0 pwl(0 0 1u {vdd} {topen} {vdd} {topen+1n} 0)
 rrst rs rst 1k
-vrstb rbs 0 pwl(0 0 {topen} 0 {topen+1n} {vdd})
-rrstb rbs rst_b 1k
+vcsmp cs 0 pwl(0 0 1u {vdd} {topen+100n} {vdd} {topen+101n} 0)
+rcsmp cs csmp 1k
 vrstn rn 0 pwl(0 0 {topen+50n} 0 {topen+51n} {vddd})
 rrstn rn rst_n 1k
 vt4 s4 0 pwl(0 0 1u {vdd})
@@ -46,17 +48,8 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 
-* column foot, sampling while rst is high
-xcolumn iref rst vbpc vcpc vddcol 0 column_bias
-
-* the other 63 pixels, 69 units of 0.6/4 um and 4 um2 of 1 um cascode gate
-* each, behind hold switches of the pixel's size
-xholdb vbpc rst_b heldb vddcol sg13_hv_pmos w=18.9u l=0.4u ng=63
-xholdcp vcpc rst_b heldc vddcol sg13_hv_pmos w=18.9u l=0.4u ng=63
-xholdcn vcpc rst heldc 0 sg13_hv_nmos w=18.9u l=0.45u ng=63
-xloadb vddcol heldb vddcol vddcol sg13_hv_pmos w=2608.2u l=4u ng=4347
-xloadc1 vddcol heldc vddcol vddcol sg13_hv_pmos w=189u l=1u ng=63
-xloadc2 vddcol heldc vddcol vddcol sg13_hv_pmos w=63u l=1u ng=63
+* column foot
+xcolumn iref csmp vbpc vcpc vddcol 0 column_bias
 
 * line wire estimates, 4.5 mm at about 0.2 fF/um
 cwb vbpc 0 1p
@@ -67,11 +60,12 @@ xpix vdda vddd 0 pd rst rst_n clk vbpc vcpc trim4 trim3 trim2 trim1 trim0
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(colsrc) i(vdd) i(vddd) i(vcol) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(vdda) v(vddd) v(colsrc) i(vdd) i(vddd) i(vcol) i(viref) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * The gate netlist stops with a time step too small at random clock edges,
-* and trtol=1 crawls here at ff_hot. A 1 ns largest step with cshunt runs through.
-tran 1n 36u 0 1n
+* and trtol=1 crawls here at ff_hot. A 2 ns largest step with cshunt runs
+* the pixel's own idle deck.
+tran 1n 36u 0 2n
 
 * ten whole clock periods from the first rising edge 2 us after done
 let half = v(vdda)[length(v(vdda))-1]/2
@@ -84,9 +78,10 @@ set stopv = "$&tstop"
 meas tran ia avg i(vdd) from=$startv to=$stopv
 meas tran id avg i(vddd) from=$startv to=$stopv
 meas tran ic avg i(vcol) from=$startv to=$stopv
+meas tran ir avg i(viref) from=$startv to=$stopv
 let pixel_vdda_ua = -ia*1e6
 let pixel_vddd_ua = -id*1e6
-let column_ua = -ic*1e6
+let column_ua = -ic*1e6 + ir*1e6
 let idle_current_ua = pixel_vdda_ua + pixel_vddd_ua + column_ua/64
 
 * code held at the end of the run

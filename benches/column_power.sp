@@ -15,25 +15,30 @@ vddd vddd 0 pwl(0 0 1u {vddd})
 vcol colsrc 0 pwl(0 0 1u {vdd})
 rcol colsrc vddcol 10
 
-* bench reference from its own supply, 32 copies of the pixel benches' mirror
+* bench reference from its own supply, a PMOS mirror sourcing 1 uA into
+* iref, which the column's share counts
 vbench vb 0 {vdd}
-iin vb rd 16u
-xr1 rd rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
-xr2 iref rd 0 0 sg13_hv_nmos w=128u l=10u ng=32
+iin rd 0 1u
+xr1 rd rd vb vb sg13_hv_pmos w=4u l=10u
+xr2 irefs rd vb vb sg13_hv_pmos w=4u l=10u
+viref irefs iref 0
 
 * photodiode, 8 x 8 um junction and photocurrent
 xd 0 pd dantenna w=8u l=8u
 iph pd 0 {id}
 
 * controls through 1 kOhm with 1 ns edges
-* rst stays high for the stated reset length of 5 us once the supplies are
-* up. Reset opens on the rising clock edge at topen and rst_n rises on the
-* falling edge after it, so the opening edge is not counted. rst_b closes
-* the other pixels' hold switches while rst is high.
+* rst stays high for 5 us once the supplies are up, the first reset after
+* power-up. Reset opens on the rising clock edge at topen and rst_n rises on
+* the falling edge after it, so the opening edge is not counted. csmp, the
+* column's sample, falls a clock period after rst, and rst_b closes the
+* other pixels' hold switches while rst is high.
 vclk ck 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 rclk ck clk 1k
 vrst rs 0 pwl(0 0 1u {vdd} {topen} {vdd} {topen+1n} 0)
 rrst rs rst 1k
+vcsmp cs 0 pwl(0 0 1u {vdd} {topen+100n} {vdd} {topen+101n} 0)
+rcsmp cs csmp 1k
 vrstb rbs 0 pwl(0 0 {topen} 0 {topen+1n} {vdd})
 rrstb rbs rst_b 1k
 vrstn rn 0 pwl(0 0 {topen+50n} 0 {topen+51n} {vddd})
@@ -45,8 +50,8 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 
-* column foot, sampling while rst is high
-xcolumn iref rst vbpc vcpc vddcol 0 column_bias
+* column foot
+xcolumn iref csmp vbpc vcpc vddcol 0 column_bias
 
 * the other 63 pixels, 69 units of 0.6/4 um and 4 um2 of 1 um cascode gate
 * each, behind hold switches of the pixel's size
@@ -66,7 +71,7 @@ xpix vdda vddd 0 pd rst rst_n clk vbpc vcpc trim4 trim3 trim2 trim1 trim0
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(colsrc) i(vdd) i(vddd) i(vcol) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(vdda) v(vddd) v(colsrc) i(vdd) i(vddd) i(vcol) i(viref) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * The gate netlist stops with a time step too small at random clock edges,
 * whatever the largest step. A tight truncation error (trtol=1) runs through.
@@ -78,20 +83,24 @@ set halfv = "$&half"
 meas tran tdone when v(done)=$halfv rise=1
 let pa = -v(vdda)*i(vdd)
 let pd = -v(vddd)*i(vddd)
-let pc = -v(colsrc)*i(vcol)
+let pc = -v(colsrc)*i(vcol) + v(colsrc)*i(viref)
 meas tran analog_avg avg pa from=6u to=tdone
 meas tran logic_avg avg pd from=6u to=tdone
 
-* The column draws its reference only while rst is high, before the
-* window opens, so its energy of the frame is spread over the window.
-meas tran column_energy integ pc from=1u to=tdone
-let window = tdone - 6u
+* The column draws its full reference for the 1.7 us of csmp in a frame of
+* 1.2 us of reset and 256 clock periods, and its step-down current for the
+* rest. Each comes from its settled part of this run.
+meas tran column_sample avg pc from=4.8u to=6u
+meas tran column_hold avg pc from=7u to=tdone
+let frame = 1.2u + 256*100n
+let column_power_uw = (column_sample*1.7u + column_hold*(frame - 1.7u))/frame*1e6
 let pixel_analog_power_uw = analog_avg*1e6
 let pixel_logic_power_uw = logic_avg*1e6
 let pixel_power_uw = pixel_analog_power_uw + pixel_logic_power_uw
-let column_energy_pj = column_energy*1e12
-let column_power_uw = column_energy/window*1e6
-let conversion_power_uw = pixel_power_uw + column_power_uw/64
+let column_share_uw = column_power_uw/64
+let column_sample_uw = column_sample*1e6
+let column_hold_uw = column_hold*1e6
+let conversion_power_uw = pixel_power_uw + column_share_uw
 
 * code held at the end of the run
 let hd = v(vddd)[length(v(vddd))-1]/2
@@ -104,8 +113,9 @@ echo "conversion_power_uw = $&conversion_power_uw"
 echo "pixel_power_uw = $&pixel_power_uw"
 echo "pixel_analog_power_uw = $&pixel_analog_power_uw"
 echo "pixel_logic_power_uw = $&pixel_logic_power_uw"
-echo "column_power_uw = $&column_power_uw"
-echo "column_energy_pj = $&column_energy_pj"
+echo "column_share_uw = $&column_share_uw"
+echo "column_sample_uw = $&column_sample_uw"
+echo "column_hold_uw = $&column_hold_uw"
 echo "power_code = $&power_code"
 .endc
 .end

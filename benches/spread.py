@@ -8,7 +8,8 @@ import time
 import numpy as np
 
 from balpix import MeasurementError
-from balpix.bench import corner_from_environment, typical_header, write_spiceinit
+from balpix.bench import (cached, corner_from_environment, model_lines, typical_header,
+                          without_seed, write_spiceinit)
 from balpix.decks import CLOCK_PERIOD, ROOT, trip_points
 from balpix.modelfit import (ModelFigures, fit_leakage, fit_reset, photocurrent_for_code,
                              reset_curve, run_model)
@@ -43,37 +44,56 @@ def main():
     nominal_path.write_text(text.replace("_mismatch", ""))
     nominal = dataclasses.replace(corner, header=nominal_path)
 
-    # Measure the nominal trip point, dark current, reset curve and C_D
-    (vtrip,), _ = trip_points(folder, "nominal_vtrip", nominal_path, corner.netlist, corner.vdd,
-                              [UNTRIMMED_CODE])
-    dark_v, dark_i = dark_curve(nominal)
-    levels = [reset_level(nominal, f"nominal_reset{index}", UNTRIMMED_CODE, current)
-              for index, current in enumerate(RESET_CURRENTS)]
-    level, c_d = reset_charge(nominal, "nominal_charge", UNTRIMMED_CODE, TEST_CURRENT, vtrip,
-                              dark_v, dark_i)
-    reset, _ = fit_reset([*RESET_CURRENTS, TEST_CURRENT], [*levels, level])
-    leak, _ = fit_leakage(dark_v, dark_i, vtrip - 0.05, max(levels) + 0.05)
+    # Measure the nominal trip point, dark current, reset curve, C_D and the
+    # delay at mid-scale, once for every sample
+    netlist = corner.netlist.read_text()
 
-    # Search this sample's trim code at typical, toward the nominal trip point there
+    def measure_nominal():
+        (vtrip,), _ = trip_points(folder, "nominal_vtrip", nominal_path, corner.netlist,
+                                  corner.vdd, [UNTRIMMED_CODE])
+        dark_v, dark_i = dark_curve(nominal)
+        levels = [reset_level(nominal, f"nominal_reset{index}", UNTRIMMED_CODE, current)
+                  for index, current in enumerate(RESET_CURRENTS)]
+        level, c_d = reset_charge(nominal, "nominal_charge", UNTRIMMED_CODE, TEST_CURRENT,
+                                  vtrip, dark_v, dark_i)
+        reset, _ = fit_reset([*RESET_CURRENTS, TEST_CURRENT], [*levels, level])
+        leak, _ = fit_leakage(dark_v, dark_i, vtrip - 0.05, max(levels) + 0.05)
+        mid_current = photocurrent_for_code(MID_CODE, reset, leak, vtrip, c_d, FCLK)
+        delay = single_frame(nominal, counter, "delay", UNTRIMMED_CODE, mid_current,
+                             (MID_CODE * 2 + 20) * CLOCK_PERIOD, vtrip, dark_v,
+                             dark_i)["delay"]
+        return {"vtrip": vtrip, "reset": [float(value) for value in reset],
+                "leak": [float(value) for value in leak], "c_d": c_d,
+                "mid_current": float(mid_current), "delay": delay}
+
+    measured = cached(["spread nominal", netlist, without_seed(nominal_path.read_text())],
+                      measure_nominal)
+    vtrip, reset, leak = measured["vtrip"], measured["reset"], measured["leak"]
+    c_d, mid_current, delay = measured["c_d"], measured["mid_current"], measured["delay"]
+
+    # Search this sample's trim code at typical, toward the nominal trip point
+    # there, once for every bench that trims this sample
     target = vtrip
     if target_path.read_text() != nominal_path.read_text():
-        target = trip_points(folder, "target", target_path, corner.netlist, 3.3,
-                             [UNTRIMMED_CODE])[0][0]
+        target = cached(["trim nominal", netlist, without_seed(target_path.read_text())],
+                        lambda: trip_points(folder, "target", target_path, corner.netlist,
+                                            3.3, [UNTRIMMED_CODE])[0][0])
 
     def measure(code):
         return trip_points(folder, f"search_{code}", typical_path, corner.netlist, 3.3,
                            [code])[0][0]
 
-    found = find_trim_code(measure, target)
-    print(f"  code {found.code} after {found.measurements} sweeps", flush=True)
-    (trimmed,), source = trip_points(folder, "held", corner.header, corner.netlist, corner.vdd,
-                                     [found.code])
+    def search():
+        found = find_trim_code(measure, target)
+        return {"code": found.code, "clamped": found.clamped, "sweeps": found.measurements}
 
-    # Measure this sample's reset level and the nominal delay at mid-scale
-    mid_current = photocurrent_for_code(MID_CODE, reset, leak, vtrip, c_d, FCLK)
-    sample_level = reset_level(corner, "sample_reset", found.code, mid_current)
-    delay = single_frame(nominal, counter, "delay", UNTRIMMED_CODE, mid_current,
-                         (MID_CODE * 2 + 20) * CLOCK_PERIOD, vtrip, dark_v, dark_i)["delay"]
+    found = cached(["trim search", netlist, model_lines(typical), str(target)], search)
+    print(f"  code {found['code']} after {found['sweeps']} sweeps", flush=True)
+    (trimmed,), source = trip_points(folder, "held", corner.header, corner.netlist, corner.vdd,
+                                     [found["code"]])
+
+    # Measure this sample's reset level at mid-scale
+    sample_level = reset_level(corner, "sample_reset", found["code"], mid_current)
 
     # Feed the model this sample's trimmed trip point and reset level, the rest nominal. The
     # nominal reset curve is shifted through the sample's level, and the delay is held at its
@@ -86,8 +106,8 @@ def main():
     nominal_level = float(reset_curve(mid_current, *reset))
 
     print(f"target_mv = {target * 1e3:.4f}")
-    print(f"trim_code = {found.code}")
-    print(f"trim_clamped = {int(found.clamped)}")
+    print(f"trim_code = {found['code']}")
+    print(f"trim_clamped = {int(found['clamped'])}")
     print(f"vtrip_nominal_mv = {vtrip * 1e3:.4f}")
     print(f"vtrip_trimmed_mv = {trimmed * 1e3:.4f}")
     print(f"vtrip_source_current_na = {source * 1e9:.6f}")

@@ -5,7 +5,8 @@ import sys
 import time
 
 from balpix import MeasurementError
-from balpix.bench import corner_from_environment, typical_header, write_spiceinit
+from balpix.bench import (cached, corner_from_environment, model_lines, typical_header,
+                          without_seed, write_spiceinit)
 from balpix.decks import trip_points
 from balpix.trimsearch import find_trim_code
 
@@ -26,25 +27,32 @@ def main():
     nominal_path = folder / "nominal.spice"
     nominal_path.write_text(typical.replace("_mismatch", ""))
 
-    # Take the nominal trip point at mid code as the target
-    target = trip_points(folder, "nominal", nominal_path, corner.netlist, 3.3, [UNTRIMMED_CODE])[0][0]
+    # Take the nominal trip point at mid code as the target, once for every sample
+    netlist = corner.netlist.read_text()
+    target = cached(["trim nominal", netlist, without_seed(nominal_path.read_text())],
+                    lambda: trip_points(folder, "nominal", nominal_path, corner.netlist, 3.3,
+                                        [UNTRIMMED_CODE])[0][0])
     print(f"  target {target * 1e3:.3f} mV", flush=True)
 
-    # Search this sample's code at typical
+    # Search this sample's code at typical, once for every corner
     def measure(code):
         return trip_points(folder, f"search_{code}", typical_path, corner.netlist, 3.3, [code])[0][0]
 
-    found = find_trim_code(measure, target)
-    print(f"  code {found.code} after {found.measurements} sweeps", flush=True)
+    def search():
+        found = find_trim_code(measure, target)
+        return {"code": found.code, "clamped": found.clamped, "sweeps": found.measurements}
+
+    found = cached(["trim search", netlist, model_lines(typical), str(target)], search)
+    print(f"  code {found['code']} after {found['sweeps']} sweeps", flush=True)
 
     # Hold the code and measure at this corner
     (untrimmed, trimmed), source = trip_points(folder, "held", corner.header, corner.netlist,
-                                               corner.vdd, [UNTRIMMED_CODE, found.code])
+                                               corner.vdd, [UNTRIMMED_CODE, found["code"]])
     print(f"target_mv = {target * 1e3:.4f}")
     print(f"vtrip_untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"vtrip_trimmed_mv = {trimmed * 1e3:.4f}")
-    print(f"code = {found.code}")
-    print(f"code_clamped = {int(found.clamped)}")
+    print(f"code = {found['code']}")
+    print(f"code_clamped = {int(found['clamped'])}")
     print(f"source_current_na = {source * 1e9:.6f}")
     print(f"trim took {time.monotonic() - began:.0f} s", flush=True)
 

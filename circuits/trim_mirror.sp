@@ -3,7 +3,8 @@
 
 * bias_mirror's 0.6/4 um units without the reference branch. Every unit gate
 * sits on the held vbp whatever the code, so the held node carries only unit
-* gates and the hold switch, and its capacitance does not change with the code.
+* gates, the hold switch and its dummy, and its capacitance does not change
+* with the code.
 
 * base units, 36 nA each
 xbase1 ncas vbp vdda vdda sg13_hv_pmos w=0.6u l=4u  ; 30 units, input device at IC 4 on code 0
@@ -102,11 +103,22 @@ xnand4 sample_b pdn_b vdda vdda sg13_hv_pmos w=0.3u l=0.4u
 xsmpn sample sample_b vss vss sg13_hv_nmos w=0.3u l=0.45u  ; minimum
 xsmpp sample sample_b vdda vdda sg13_hv_pmos w=0.3u l=0.4u
 
-* hold switches from the column lines
-xholdb vbp sample_b vbpc vdda sg13_hv_pmos w=0.3u l=0.4u  ; held off with its gate 0.7 V above both ends, so only its junction leaks
-xholdcp vcp sample_b vcpc vdda sg13_hv_pmos w=0.3u l=0.4u  ; vcp near 1.3 V needs both halves at ss_cold
-xholdcn vcp sample vcpc vss sg13_hv_nmos w=0.3u l=0.45u
+* Each hold switch turns off before its dummy turns on: holdb on sample_b,
+* then its dummy and holdc on sample, then holdc's dummy on sample_late_b.
+* A dummy that turned on earlier would draw its charge from the line.
+xlaten sample_late_b sample vss vss sg13_hv_nmos w=0.3u l=0.45u  ; minimum
+xlatep sample_late_b sample vdda vdda sg13_hv_pmos w=0.3u l=0.4u
 
-* power-down, the held cascode gate to vdda stops stage 1 and stage 2, vbp is left alone
-xoff vcp pdn_b vdda vdda sg13_hv_pmos w=0.3u l=0.4u  ; minimum, vcp carries about 20 fF
+* hold switches from the column lines, each with a half-size dummy on the held side
+xholdb vbp sample_b vbpc vdda sg13_hv_pmos w=0.6u l=0.4u  ; twice the minimum channel, so that a minimum dummy is half of it
+xdummyb vbp sample vbp vdda sg13_hv_pmos w=0.3u l=0.4u
+xlineb vbpc smp vbpc vdda sg13_hv_pmos w=0.3u l=0.4u  ; on the line, turns on with smp ahead of holdb turning off, so the line loses the charge that holdb then gives it
+xholdc vcp sample vcpc vss sg13_hv_nmos w=0.6u l=0.45u  ; NMOS alone passes vcp (0.9 to 2.0 V) at every corner, twice the dummy
+xdummyc vcp sample_late_b vcp vss sg13_hv_nmos w=0.3u l=0.45u  ; minimum, leaves a step of +4 to +15 mV on vcp
+
+* Power-down pulls the held cascode gate up to pdn, which is at vdda only in
+* power-down. With its source on pdn rather than vdda, the off device has its
+* gate 1.6 V or more above both ends and leaks only through its junction
+* (0.04 pA at ff_hot, against 23 pA from vdda). vbp is left alone.
+xoff vcp pdn_b pdn vdda sg13_hv_pmos w=0.3u l=0.4u  ; minimum, charges about 30 fF
 .ends trim_mirror

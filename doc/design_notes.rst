@@ -326,18 +326,103 @@ power-down moves by about 21 fC that the lines take back at the next sample.
 The held bias droops between samples
 ------------------------------------
 
-The droop deck at ff_hot (development run, core_col and column_bias
-extracted) gives 5.94 mV at trim code 31 and 2.06 mV at code 0 over 25.5 us,
-against 0.3 mV. While column_bias is off the lines float toward vdda (vcpc
-rises 1.1 V, vbpc 0.4 V), and they couple into the held nodes through the off
-hold switches and the array's drain wiring. The 0.3/0.4 um vcp pull-up also
-leaks onto the held vcp of about 25 fF. The same coupling moves the held vbp
-by about 6.5 mV just after the opening, so the converting trip point lies
-10 to 14 mV below the DC trip, and the dim pixel misses the 2 LSB conversion
-row at tt (2.10 LSB). In test copies a 2 um pull-up alone gave 4.2 mV, lines
-held between samples alone 1.8 mV, and both together 0.05 mV. The fix (a long
-pull-up and lines kept driven or clamped between samples) is not yet made,
-so both rows stand missed in signoff/pending.
+The droop deck at ff_hot (development run of the first cut, core_col and
+column_bias extracted) gave 5.94 mV at trim code 31 and 2.06 mV at code 0
+over 25.5 us, against 0.3 mV. column_bias stopped its reference with smp, so
+between samples the lines floated toward vdda (vcpc rose 1.1 V, vbpc 0.4 V)
+and coupled into the held nodes through the off hold switches and the
+array's drain wiring, and the power-down pull-up leaked onto the held vcp
+from vdda. The same events moved the held vbp by about 6 mV just after the
+opening, so the converting trip point lay about 10 mV below the DC trip and
+the dim pixel missed the 2 LSB conversion row at tt (2.10 LSB).
+
+column_bias now keeps the lines driven. Its 1 uA input feeds an NMOS mirror
+with two keep-alive units that always pull 2 uA from vcpc and 15 units
+behind a switch on csmp, the column's own sample, which falls a clock period
+after rst. The lines therefore carry 17 uA while the pixels' hold switches
+open and close, and step to their 2 uA levels (115 to 152 mV on vbpc, 302 to
+389 mV on vcpc) only once every switch is off. With a single keep-alive unit
+the steps were 138 to 183 mV and 357 to 466 mV, and the held vbp moved 0.31 mV
+over a hold at ff_hot on the extracted core_col, through about 1 fF of
+wiring from each line to its held node and through the held vcp's drift into
+ncas and the trim drains (up to 42 fF to the held vbp at code 31).
+The power-down pull-up of the held vcp takes its source from pdn instead of
+vdda, so in operation its gate sits 1.6 V above both ends and only its
+junction leaks (0.04 pA at ff_hot against 23 pA before). On the schematic the
+droop deck now gives 0.007 mV at ff_hot.
+
+The next frame's sample did not settle in 1.2 us at ff_hot
+----------------------------------------------------------
+
+With csmp rising one clock period before rst, the held vbp of the drawn
+pixels lay 0.56 mV from its settled value when the second frame's reset
+opened at ff_hot (column bench, extracted core_col), against 0.5 mV. The
+lines had come only from 183 to 78 mV of their sampling level when the hold
+switches closed. Every pixel that had tripped also rejoined with its held
+vcp at vdda, which lifted vcpc by about 190 mV, cut the reference's cascode
+for some tens of nanoseconds and let vbpc rise 20 mV with the 64 held nodes
+on it, and a tripped pixel's held vbp had moved 26 mV through ncas. csmp now
+rises four clock periods before rst, so the lines are back before the
+switches close, and the same run gave 0.14 mV.
+
+The held vbp steps when the hold switches open
+----------------------------------------------
+
+With the lines driven, the held vbp still stepped 1.4 to 1.5 mV toward vdda
+at tt in the column bench (extracted core_col), against 0.1 to 0.2 mV on a
+single pixel with stiff lines. The hold switch is 0.6/0.4 um with a
+0.3/0.4 um dummy on the held side that turns on with sample, after the
+switch is off, and the sample wiring was moved off the held vbp in the
+layout (sample_b to vbp from 0.27 to 0.02 fF). The remaining step came from
+the line side: 64 switches turning off together push the line side half of
+their channel charge into the lines and the still connected held nodes as
+one node, a common step of about 1 mV that no per-pixel held-side dummy can
+take back. Each pixel now carries a second 0.3/0.4 um dummy on its line,
+gated by smp itself, which turns on a gate delay before the NAND output turns
+the switch off and so takes that charge from the line first. On the
+schematic the step fell from 1.0 to 0.4 to 0.5 mV, and on the extraction to
+0.72 mV at tt and 1.46 mV at ff_hot.
+
+The extraction then showed 0.85 fF from sample_b to vbpc and 0.57 fF from
+sample_b to vcpc in every pixel, which kick the whole column's lines as the
+switches open. The lines now run on Metal3 and Metal4 above the other
+wiring with their own drops beside the switches, and no sample net couples
+more than 0.07 fF to either line. With those kicks gone the step came to
+1.18 mV at tt and 1.87 mV at ff_hot: the held vbp lands about 1.5 to 2.4 mV
+above the line as the switch opens, and the line-side kick had partly hidden
+that. A held-side dummy 0.9 um long instead of 0.4 um would take back about
+1.5 fC more, but it moved the held trip 1.8 to 2.7 mV from the sampling trip
+and was not kept. The step row stays missed in signoff/pending after these
+four attempts. The held trip, which the conversion and the trim use, lies
+within 1.1 mV of the sampling trip at every corner.
+
+The held vcp switch is an NMOS alone, since vcp lies between 0.9 and 2.0 V
+at every corner, with its dummy on a third, later phase. A transmission gate
+stepped the held vcp by -34 to -48 mV, which moved ncas and through its 12 fF
+to vbp made codes 0 and 31 differ by up to 1.9 mV. The NMOS with its dummy
+steps vcp by +4 to +15 mV.
+
+A tripping pixel moves its own held vbp
+---------------------------------------
+
+A pixel that trips powers its comparator down by pulling the held vcp to
+vdda, and ncas then rises and couples through its 12 fF of wiring and the
+units' gate-drain charge into the held vbp, by about 43 mV at tt. The pixel
+has finished converting, and its next sample restores vbp within the reset,
+so this costs nothing, but the highlight, which trips within 200 ns, showed
+it as a 43 mV hold step. The bench reads the hold step only for pixels that
+have not tripped 200 ns after the opening.
+
+The drawn column's operating point failed
+-----------------------------------------
+
+With the new column_bias the column decks' operating point failed (gmin and
+source stepping both) on the netlist with its parallel fingers joined, while
+the same deck without rshunt=1e14, or with the netlist as extracted, ran. The
+rshunt option is gone from the column decks. The held trip ramps once
+stopped with a time step too small at 3.2 us on the bench reference's
+branch; they and the frames are repeated once at half the largest step when
+that happens.
 
 Counters in one column deck shared their state
 ----------------------------------------------
@@ -353,10 +438,15 @@ The column decks stalled on their supplies
 
 The column idle deck stopped with a time step too small on the column's
 supply branch, which carried about 30 pF of gate load directly, and then at
-falling clock edges. The column is fed through 10 Ohm, and the deck runs
-with cshunt and a 1 ns largest step (26.5 minutes at ff_hot), where trtol=1
-had not finished after two hours. The column bench's transients stalled as a
-comparator tripped, and run with chgtol=1e-15 and rshunt=1e14, repeated once
-at a 10 ns largest step when they stall. The extracted column_bias holds 539
+falling clock edges. The column is fed through 10 Ohm, and the deck ran with
+cshunt and a 1 ns largest step (26.5 minutes at ff_hot), where trtol=1 had
+not finished after two hours. The other 63 pixels' gates draw no current
+once they hold, so the idle deck now leaves them out and shares the
+column's hold current by 64, and runs with a 2 ns largest step in about ten
+minutes. The column bench's transients stalled as a comparator tripped, and
+run with chgtol=1e-15, repeated once at half the largest step when they
+stall. The extracted column_bias holds 539
 single-finger devices, which made a column run about 5.5 times slower, so
-the column bench joins identical kit devices before it simulates.
+the column bench joins identical kit devices before it simulates, and the
+column trim, which runs mismatch samples, takes column_bias from its
+schematic, whose mismatch moves every pixel of the column alike.

@@ -74,13 +74,19 @@ set port_order {iref trim4 trim3 trim2 trim1 trim0 pdn x1 vbp vcp vdda vss}
 set cell [expr {[info exists env(CELL)] ? $env(CELL) : "bias_mirror"}]
 set drain_band pad
 set notch 0
+set array_floor 0
+set lifted {}
+set end_straps {}
 if {$cell eq "trim_mirror"} {
     set drain_band over
 
     # The array is wider than the peripheral rows. Stop the peripheral rows,
     # their rails and the right-hand pins at the rows' own right edge, so that
-    # core_col can stand the comparator in the corner under the array.
+    # core_col can stand the comparator in the corner under the array. The
+    # array's first tie stays at least array_floor up, clear of the vss rail
+    # that core_col runs under it to the latch on the comparator.
     set notch 1
+    set array_floor 17.0
 
     # Three rows of 21 positions between the end dummies. The middle row
     # gives two positions at each end to dummies, so it holds 19 units round
@@ -95,7 +101,11 @@ if {$cell eq "trim_mirror"} {
     array set unit_gate {D vdda B vbp 0 vbp 1 vbp 2 vbp 3 vbp 4 vbp}
     array set unit_drain {D vdda B ncas 0 d0 1 d1 2 d2 3 d3 4 d4}
 
-    # Peripheral rows, pins and ports as above
+    # Peripheral rows, pins and ports as above. The sample logic ends at the
+    # hold switches, and the power-down pair stands right of them, so that
+    # vbp leaves on its track under pdnp, off and cas with no sample net beside it.
+    # lineb stands left of holdb, whose vbpc side faces it, so that vbpc
+    # needs only a short track between them.
     set pmos_row {
         invp4 pmos 0.3 0.4 trim_b4 trim4 vdda
         sw4 pmos 0.3 0.4 ncas trim_b4 d4
@@ -107,13 +117,15 @@ if {$cell eq "trim_mirror"} {
         sw1 pmos 0.3 0.4 ncas trim_b1 d1
         invp0 pmos 0.3 0.4 trim_b0 trim0 vdda
         sw0 pmos 0.3 0.4 ncas trim_b0 d0
-        pdnp pmos 0.3 0.4 pdn_b pdn vdda
-        nand4 pmos 0.3 0.4 sample_b pdn_b vdda
         nand3 pmos 0.3 0.4 sample_b smp vdda
+        nand4 pmos 0.3 0.4 sample_b pdn_b vdda
         smpp pmos 0.3 0.4 sample sample_b vdda
-        holdb pmos 0.3 0.4 vbp sample_b vbpc
-        holdcp pmos 0.3 0.4 vcp sample_b vcpc
-        off pmos 0.3 0.4 vcp pdn_b vdda
+        latep pmos 0.3 0.4 sample_late_b sample vdda
+        lineb pmos 0.3 0.4 vbpc smp vbpc
+        holdb pmos 0.6 0.4 vbpc sample_b vbp
+        dummyb pmos 0.3 0.4 vbp sample vbp
+        pdnp pmos 0.3 0.4 pdn_b pdn vdda
+        off pmos 0.3 0.4 vcp pdn_b pdn
         cas pmos 3 1 x1 vcp ncas
     }
 
@@ -127,7 +139,9 @@ if {$cell eq "trim_mirror"} {
         nand2 nmos 0.3 0.45 nand pdn_b vss nand4
         nand1 nmos 0.3 0.45 sample_b smp nand nand3
         smpn nmos 0.3 0.45 sample sample_b vss smpp
-        holdcn nmos 0.3 0.45 vcp sample vcpc holdcp
+        laten nmos 0.3 0.45 sample_late_b sample vss latep
+        holdc nmos 0.6 0.45 vcp sample vcpc holdb
+        dummyc nmos 0.3 0.45 vcp sample_late_b vcp dummyb
     }
 
     set pins {
@@ -145,6 +159,21 @@ if {$cell eq "trim_mirror"} {
         x1 right 0 gate
     }
     set port_order {vbpc vcpc smp trim4 trim3 trim2 trim1 trim0 pdn x1 vbp vcp vdda vss}
+
+    # The column lines reach the hold switches above the other wiring,
+    # because the sample nets of every pixel switch at once and would kick
+    # the whole column through them. vbpc runs on Metal4 over the n-well tie
+    # under the array and vcpc on Metal3 over the vss rail, where no strap
+    # reaches, and each drops onto a short track beside its switch. Entries
+    # are net, layer of the run and the tie that it follows.
+    set lifted {
+        vbpc metal4 2
+        vcpc metal3 0
+    }
+
+    # The vbp strap stands at the right-hand end, clear of the sample tracks
+    # over the PMOS row, which it would otherwise cross
+    set end_straps {vbp}
 } elseif {$cell ne "bias_mirror"} {
     error "no tables for cell $cell"
 }
@@ -156,6 +185,7 @@ set track_pitch 0.5
 set half_wire 0.13
 set via_reach 0.15
 set segment_gap 0.25
+set min_track 0.56
 set strap_pitch 0.5
 set strap_clear 0.35
 set array_left 2.0
@@ -165,6 +195,11 @@ set vdda_rail 1.6
 set vss_rail 1.0
 set spine_left 0.3
 set spine_right 1.3
+set lifted_edge 0.55
+
+# Straps stand wider of a drop than of each other, so that the sample nets'
+# straps do not couple onto a column line where it drops
+set drop_clear 1.0
 
 # Reach of a turned unit from its diffusion centre: its diffusion, its
 # drain and source pad centres, and the span of gate vias that clears both
@@ -259,6 +294,32 @@ proc pack {segments gap} {
         lappend placed [list $net $chosen]
     }
     return [list [llength $tracks] $placed]
+}
+
+# Find the nearest x to centre for a vertical Metal3 line over bands low to
+# high, clear of the given vias and of every strap or drop that shares a band
+proc free_column {centre xs low high} {
+    global straps strap_span drops drop_span strap_clear strap_pitch drop_clear
+    for {set step 0} {$step < 400} {incr step} {
+        set offset [expr {($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+        set candidate [snap [expr {$centre + $offset}]]
+        set free 1
+        foreach x $xs {
+            if {abs($candidate - $x) < $strap_clear} { set free 0 }
+        }
+        dict for {other span} $strap_span {
+            lassign $span other_low other_high
+            if {$other_low <= $high && $other_high >= $low &&
+                abs($candidate - [dict get $straps $other]) < $strap_pitch} { set free 0 }
+        }
+        dict for {other span} $drop_span {
+            lassign $span other_low other_high
+            if {$other_low <= $high && $other_high >= $low &&
+                abs($candidate - [dict get $drops $other]) < $drop_clear} { set free 0 }
+        }
+        if {$free} { return $candidate }
+    }
+    return ""
 }
 
 # Start from an empty cell, not from the last run's output
@@ -360,6 +421,27 @@ foreach {net edge row band} $pins {
     incr rank
 }
 
+# Drop each lifted net onto the terminal nearest the middle of its
+# terminals, ahead of the straps, so that they keep clear of it
+set drops {}
+set drop_span {}
+foreach {net layer tie} $lifted {
+    set band [dict get $pin_band $net]
+    set xs {}
+    foreach stub $stubs {
+        lassign $stub stub_band stub_net x
+        if {$stub_band eq $band && $stub_net eq $net} { lappend xs $x }
+    }
+    set centre [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    set drop [lindex $xs 0]
+    foreach x $xs {
+        if {abs($x - $centre) < abs($drop - $centre)} { set drop $x }
+    }
+    set index [lsearch $bands $band]
+    dict set drops $net $drop
+    dict set drop_span $net [list $index $index]
+}
+
 # Give a Metal3 strap to every net that reaches more than one band, near
 # its peripheral terminals, clear of other straps and of its own vias
 set straps {}
@@ -386,21 +468,9 @@ foreach net $nets {
     set high [tcl::mathfunc::max {*}$indices]
     if {[llength $near] == 0} { set near $xs }
     set centre [expr {[tcl::mathop::+ {*}$near] / double([llength $near])}]
-    set free 0
-    for {set step 0} {$step < 400 && !$free} {incr step} {
-        set offset [expr {($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
-        set candidate [snap [expr {$centre + $offset}]]
-        set free 1
-        foreach x $xs {
-            if {abs($candidate - $x) < $strap_clear} { set free 0 }
-        }
-        dict for {other span} $strap_span {
-            lassign $span other_low other_high
-            if {$other_low <= $high && $other_high >= $low &&
-                abs($candidate - [dict get $straps $other]) < $strap_pitch} { set free 0 }
-        }
-    }
-    if {!$free} { error "no room for the strap of $net" }
+    if {$net in $end_straps} { set centre [expr {$peripheral_right + 0.5}] }
+    set candidate [free_column $centre $xs $low $high]
+    if {$candidate eq ""} { error "no room for the strap of $net" }
     dict set straps $net $candidate
     dict set strap_span $net [list $low $high]
 }
@@ -444,13 +514,23 @@ foreach band $bands {
             if {[lindex $stub 0] eq $band && [lindex $stub 1] eq $net} { lappend xs [lindex $stub 2] }
         }
         if {[dict exists $straps $net]} { lappend xs [dict get $straps $net] }
+        if {[dict exists $drops $net]} { lappend xs [dict get $drops $net] }
         set left [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}]
         set rank -1
         if {[dict exists $pin_band $net] && [dict get $pin_band $net] eq $band} {
-            if {[dict get $pin_edge $net] eq "left"} { set left 0 } else { set right $pin_right }
+            # A lifted net reaches its pin along its run, not along this track
+            set edge [dict get $pin_edge $net]
+            if {[dict exists $drops $net]} { set edge none }
+            if {$edge eq "left"} { set left 0 } elseif {$edge eq "right"} { set right $pin_right }
             set rank [dict get $pin_rank $net]
             if {[lindex $band 1] eq "gate"} { set rank [expr {100 - $rank}] }
+        }
+        # Lengthen a lone via's track to the minimum Metal2 area
+        set short [expr {$min_track - ($right - $left)}]
+        if {$short > 0} {
+            set left [expr {$left - $short / 2.0}]
+            set right [expr {$right + $short / 2.0}]
         }
         lappend segments [list $net $left $right $rank]
         dict set segment_span "$band $net" [list $left $right]
@@ -519,6 +599,8 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
     if {$row == 0} {
         # Keep the n-well edge under this tie clear of the NMOS diffusion
         set y [expr {max($y, $bottom_row_top + $well_clear)}]
+    } else {
+        set y [expr {max($y, $array_floor - 0.15)}]
     }
     lappend tie_y [snap [expr {$y + 0.15}]]
     set y [expr {$y + 0.3 + 0.35}]
@@ -607,6 +689,42 @@ dict for {net x} $straps {
     }
     rect metal3 [expr {$x - $half_wire}] [expr {[tcl::mathfunc::min {*}$ys] - $via_reach}] \
         [expr {$x + $half_wire}] [expr {[tcl::mathfunc::max {*}$ys] + $via_reach}]
+}
+
+# Draw each lifted net from its pin to its run over the tie, along the run,
+# and back to its track at its drop. A Metal4 run gets a Metal3 pad under
+# each stacked via, for the minimum Metal3 area.
+foreach {net layer tie} $lifted {
+    set y [track [dict get $pin_band $net] $net]
+    set run_y [lindex $tie_y $tie]
+    set drop [dict get $drops $net]
+    set low [expr {min($y, $run_y)}]
+    set high [expr {max($y, $run_y)}]
+    set edge_end [expr {$lifted_edge + $via_reach}]
+
+    # Check that no other track on this height runs into the pin
+    dict for {key span} $segment_span {
+        if {[lindex $key 2] ne $net && [lrange $key 0 1] eq [dict get $pin_band $net] &&
+            [track [lrange $key 0 1] [lindex $key 2]] == $y &&
+            [lindex $span 0] < $edge_end + $segment_gap} {
+            error "[lindex $key 2] runs into the pin of $net"
+        }
+    }
+
+    # Draw the pin, a riser at each end and the run between them
+    rect metal2 0 [expr {$y - $half_wire}] $edge_end [expr {$y + $half_wire}]
+    foreach x [list $lifted_edge $drop] {
+        via via2 $x $y
+        if {$layer eq "metal4"} {
+            via via3 $x $y
+            rect metal3 [expr {$x - $half_wire}] [expr {$y - 0.3}] [expr {$x + $half_wire}] [expr {$y + 0.3}]
+        }
+        set bottom [expr {$low - ($low == $y ? $via_reach : $half_wire)}]
+        set top [expr {$high + ($high == $y ? $via_reach : $half_wire)}]
+        rect $layer [expr {$x - $half_wire}] $bottom [expr {$x + $half_wire}] $top
+    }
+    rect $layer [expr {$lifted_edge - $half_wire}] [expr {$run_y - $half_wire}] \
+        [expr {$drop + $half_wire}] [expr {$run_y + $half_wire}]
 }
 
 # Draw the ties, the rails and the vdda spine on the left

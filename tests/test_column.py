@@ -5,18 +5,18 @@ import pytest
 
 import balpix.column as column
 from balpix import MeasurementError
-from balpix.column import (Drawn, LoadGroup, column_deck, excursion, held_offset, idle_window,
-                           light_off_time, load_subcircuit, openings, settle_time, trip_level,
-                           window_mean, wire_per_pitch, worst)
+from balpix.column import (Drawn, LoadGroup, column_deck, column_timing, excursion, held_offset,
+                           held_step, held_trip_deck, light_off_time, load_subcircuit, openings,
+                           settle_time, trip_level, window_mean, wire_per_pitch, worst)
 
 
 def test_wire_follows_the_resistor_corner():
     typical = wire_per_pitch(".lib cornerRES.lib res_typ\n")
     slow = wire_per_pitch(".lib cornerRES.lib res_wcs\n")
     print(f"rail {typical['rail_r']:.3f} ohm, line {typical['line_r']:.3f} ohm a pitch")
-    assert typical["rail_r"] == pytest.approx(0.088 * 35.6)
+    assert typical["rail_r"] == pytest.approx(0.088 * 35.6 / 2)
     assert typical["line_r"] == pytest.approx(0.088 * 35.6 / 0.3)
-    assert slow["rail_r"] == pytest.approx(0.103 * 35.6)
+    assert slow["rail_r"] == pytest.approx(0.103 * 35.6 / 2)
     assert typical["line_c"] == pytest.approx(0.16e-15 * 35.6)
 
 
@@ -26,10 +26,11 @@ def test_wire_needs_a_resistor_corner():
 
 
 def test_openings_follow_the_frames():
-    opened = openings([26e-6, 29e-6], 5e-6, start=1.5e-6)
-    assert opened == pytest.approx([6.5e-6, 37.5e-6])
+    opened = openings([26e-6, 29e-6], 1.2e-6)
+    assert opened == pytest.approx([1.2e-6, 28.4e-6])
+    assert openings([26e-6], 5e-6, start=1.5e-6) == pytest.approx([6.5e-6])
     with pytest.raises(ValueError):
-        openings([26.05e-6, 29e-6], 5e-6, start=1.5e-6)
+        openings([26.05e-6, 29e-6], 1.2e-6)
 
 
 def test_light_goes_off_at_the_level():
@@ -110,11 +111,33 @@ def test_window_mean_refuses_bad_input():
         window_mean(t, np.ones_like(t), 6e-6, 2e-6)
 
 
-def test_idle_window_starts_on_a_rising_edge():
-    start, stop = idle_window(3.23e-6)
-    assert (start, stop) == pytest.approx((5.3e-6, 6.3e-6))
-    start, _ = idle_window(3.3e-6)
-    assert start == pytest.approx(5.3e-6)
+def test_held_step_reads_after_the_opening():
+    # line 2.600 V; held node steps to 2.6008 V at the opening and stays
+    t = np.linspace(0, 2e-6, 2001)
+    line = np.full_like(t, 2.6)
+    held = np.where(t < 1e-6, 2.6, 2.6008)
+    step = held_step(t, held, line, 1e-6)
+    print(f"held step {step * 1e3:.4f} mV")
+    assert step == pytest.approx(0.8e-3, abs=1e-6)
+    assert held_step(t, 2 * 2.6 - held, line, 1e-6) == pytest.approx(-0.8e-3, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        held_step(t, held, line, 1.9e-6)
+
+
+def test_column_sample_brackets_reset():
+    rst, csmp, rst_n = column_timing([1.2e-6, 28.6e-6], 1.2e-6, 3.3, 1.2)
+    print(f"rst {rst}\ncsmp {csmp}")
+    def flat(points):
+        return [value for point in points for value in point]
+
+    assert flat(rst) == pytest.approx(flat([(0, 3.3), (1.2e-6, 3.3), (1.201e-6, 0), (27.4e-6, 0),
+                                            (27.401e-6, 3.3), (28.6e-6, 3.3), (28.601e-6, 0)]))
+    assert flat(csmp) == pytest.approx(flat([(0, 3.3), (1.3e-6, 3.3), (1.301e-6, 0),
+                                             (27.0e-6, 0), (27.001e-6, 3.3), (28.7e-6, 3.3),
+                                             (28.701e-6, 0)]))
+    assert flat(rst_n[:3]) == pytest.approx(flat([(0, 0), (1.25e-6, 0), (1.251e-6, 1.2)]))
+    with pytest.raises(ValueError):
+        column_timing([1.2e-6, 2.8e-6], 1.2e-6, 3.3, 1.2)
 
 
 @pytest.mark.parametrize("values", [[0.4, -1.2, 0.9], [0.9, -1.2, 0.4]])
@@ -134,7 +157,8 @@ def test_load_scales_with_its_pixels():
     print(text.splitlines()[0])
     assert "xon ncas vbp vdda vdda sg13_hv_pmos w=414u ng=690 l=4u" in text
     assert "xgate vdda vbp vdda vdda sg13_hv_pmos w=207u ng=345 l=4u" in text
-    assert "xholdb vbp sample_b vbpc vdda sg13_hv_pmos w=4.5u ng=15 l=0.4u" in text
+    assert "xholdb vbp sample_b vbpc vdda sg13_hv_pmos w=9u ng=15 l=0.4u" in text
+    assert "xoff vcp pdn_b pdn vdda sg13_hv_pmos w=4.5u ng=15 l=0.4u" in text
 
 
 def test_counter_copies_rename_every_model(tmp_path, monkeypatch):
@@ -179,18 +203,51 @@ class Corner:
 
 
 def test_deck_lights_and_trips_each_frame():
-    pixel = Drawn("dim", 63, 0, [4e-9, 5e-9], [1e-6, None])
+    pixel = Drawn("dim", 32, 0, [4e-9, 5e-9], [1e-6, None])
     group = LoadGroup(15, 8, [1.2e-6, None])
     deck, opened = column_deck(Corner(), ".lib cornerRES.lib res_typ\n", [pixel], [group],
                                [2e-6, 3e-6], "pixels.sp", "counters.sp")
     print(f"openings {opened}")
-    assert opened == pytest.approx([6.5e-6, 13.5e-6])
+    assert opened == pytest.approx([1.2e-6, 4.4e-6])
     light = next(line for line in deck.splitlines() if line.startswith("iph_dim"))
-    assert "pwl(0 0 1.5e-06 0 1.501e-06 4e-09 7.5e-06 4e-09 7.501e-06 0 8.5e-06 0 8.501e-06 5e-09)" in light
+    assert "pwl(0 4e-09 2.2e-06 4e-09 2.201e-06 0 3.2e-06 0 3.201e-06 5e-09)" in light
     trips = next(line for line in deck.splitlines() if line.startswith("vpdn1"))
-    assert "pwl(0 0 7.7e-06 0 7.701e-06 3.3 8.502e-06 3.3 8.503e-06 0)" in trips
-    assert "xdim vdda_dim vddd 0 pd_dim rst rst_n clk vbpc63 vcpc63" in deck
-    assert "rrail63 rail8 rail63 172.3" in deck
+    assert "pwl(0 0 2.4e-06 0 2.401e-06 3.3 3.202e-06 3.3 3.203e-06 0)" in trips
+    assert "xdim rail32 vddd 0 pd_dim rst rst_n clk vbpc32 vcpc32" in deck
+    assert "xbias iref csmp vbpc0 vcpc0 supply_bias 0 column_bias" in deck
+    assert "xload1 rst pdn1 vbpc8 vcpc8 rail8 0 column_load_15" in deck
+
+
+def test_rail_is_fed_at_both_ends():
+    pixel = Drawn("dim", 32, 0, [4e-9])
+    deck, _ = column_deck(Corner(), ".lib cornerRES.lib res_typ\n", [pixel], [], [2e-6],
+                          "pixels.sp", "counters.sp")
+    pitch = 0.088 * 35.6 / 2
+    rails = {line.split()[0]: line.split() for line in deck.splitlines()
+             if line.startswith("rrail")}
+    print(rails)
+    assert rails["rrail32"][1:3] == ["rail0", "rail32"]
+    assert float(rails["rrail32"][3]) == pytest.approx(32 * pitch, rel=1e-4)
+    assert rails["rrailtop"][1:3] == ["rail32", "rail0"]
+    assert float(rails["rrailtop"][3]) == pytest.approx(33 * pitch, rel=1e-4)
+    assert all(line[4] == "tc1=0.0029" for line in rails.values())
+
+
+def test_held_trip_deck_holds_only_when_asked():
+    pixels = [Drawn("dim", 32, 0, []), Drawn("low", 31, 31, [])]
+    starts = {"dim": 0.806, "low": 0.78}
+    held = held_trip_deck(Corner(), ".lib cornerRES.lib res_typ\n", pixels, [], starts)
+    sampling = held_trip_deck(Corner(), ".lib cornerRES.lib res_typ\n", pixels, [], starts,
+                              held=False)
+    line = next(line for line in held.splitlines() if line.startswith("vsmp"))
+    assert "pwl(0 3.3 1e-07 3.3 1.01e-07 0)" in line
+    line = next(line for line in held.splitlines() if line.startswith("vcsmp"))
+    assert "pwl(0 3.3 2e-07 3.3 2.01e-07 0)" in line
+    assert "pwl(0 3.3 6.5e-06 3.3)" in next(line for line in sampling.splitlines()
+                                            if line.startswith("vsmp"))
+    ramp = next(line for line in held.splitlines() if line.startswith("vin_low"))
+    assert "pwl(0 0.78 5e-07 0.78 6.5e-06 0.768)" in ramp
+    assert "xdim pd_dim 0 latch smp vbpc32 vcpc32" in held
 
 
 def test_deck_refuses_two_pixels_in_one_place():

@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from balpix import MeasurementError
-from balpix.column_trim import column_trip_deck, read_trips, sweep_trips
+from balpix.bench import cached, without_seed
+from balpix.column_trim import (column_trip_deck, expected_trips, held_deck, nearest_code,
+                                ramp_trips, read_trips, segment_times, sweep_trips)
 
 VDDA = 3.3
 
@@ -83,18 +85,116 @@ def test_garbled_file_raises(tmp_path):
         read_trips(tmp_path, "held", [16], VDDA)
 
 
+RES = ".lib cornerRES.lib res_typ\n"
+
+
 def test_deck_wiring_and_code_bits():
-    deck = column_trip_deck("header.spice", "cells.spice", 3.0, [19], "search_19")
+    deck = column_trip_deck("header.spice", RES, "cells.spice", "bias.sp", 3.0, [19], "search_19")
     lines = deck.splitlines()
     print("\n".join(line for line in lines if line.startswith(("alterparam", "x", "vsmp"))))
     assert [line for line in lines if line.startswith("alterparam")] == [
         "alterparam t4=1", "alterparam t3=0", "alterparam t2=0", "alterparam t1=1", "alterparam t0=1"]
-    assert "vsmp smpsrc 0 3.0" in lines
+    assert "vsmp smpsrc 0 3.0" in lines and "rcsmp smpsrc csmp 1k" in lines
     assert "vrstlatch rlsrc 0 3.0" in lines and "vrstpd rpsrc 0 0" in lines
-    assert "xcolumn iref smp vbpc vcpc vdda 0 column_bias" in lines
-    assert ("xcore vin rst_pd rst_latch smp vbpc vcpc trim4 trim3 trim2 trim1 trim0 done vdda 0 core_col"
-            in lines)
-    assert "iin vb rd 16u" in lines
+    assert "xcolumn iref csmp vbpc0 vcpc0 rail0 0 column_bias_schematic" in lines
+    assert ("xcore vin rst_pd rst_latch smp vbpc32 vcpc32 trim4 trim3 trim2 trim1 trim0 done "
+            "rail32 0 core_col" in lines)
+    assert "iin rd 0 1u" in lines
     assert "wrdata search_19_0.txt v(xcore.out) v(done) source" in lines
+    loads = [line for line in lines if line.startswith("xload")]
+    assert len(loads) == 4 and sum(int(line.split("_")[-1]) for line in loads) == 63
     with pytest.raises(ValueError):
-        column_trip_deck("header.spice", "cells.spice", 3.3, [32], "bad")
+        column_trip_deck("header.spice", RES, "cells.spice", "bias.sp", 3.3, [32], "bad")
+
+
+def test_held_deck_segments():
+    deck = held_deck("header.spice", RES, "cells.spice", "bias.sp", 3.3, [16, 19], [0.79, 0.80],
+                     0.005)
+    lines = deck.splitlines()
+    second, hold, ramp, end = segment_times(1, 0.005)
+    print(f"second segment {second:.4g} s, hold {hold:.4g} s, ramp {ramp:.4g} s to {end:.4g} s")
+    assert (hold - second, ramp - hold, end - ramp) == pytest.approx((1.6e-6, 0.4e-6, 2e-6))
+    assert second == pytest.approx(4.1e-6)
+    vsmp = next(line for line in lines if line.startswith("vsmp"))
+    assert "pwl(0 3.3 1.6e-06 3.3 1.601e-06 0 4.5e-06 0 4.501e-06 3.3 5.7e-06 3.3 5.701e-06 0)" in vsmp
+    vcsmp = next(line for line in lines if line.startswith("vcsmp"))
+    assert "1.7e-06 3.3 1.701e-06 0 4.1e-06 0 4.101e-06 3.3 5.8e-06 3.3 5.801e-06 0)" in vcsmp
+    vin = next(line for line in lines if line.startswith("vin "))
+    assert "pwl(0 0.79 2e-06 0.79 4e-06 0.78 4.1e-06 0.78 4.101e-06 0.8" in vin
+    # code 16 is 10000 and code 19 is 10011: only bits 1 and 0 step
+    assert next(line for line in lines if line.startswith("vt4 ")) == "vt4 s4 0 pwl(0 3.3)"
+    assert "pwl(0 0 4.102e-06 0 4.103e-06 3.3)" in next(
+        line for line in lines if line.startswith("vt0 "))
+    with pytest.raises(ValueError):
+        held_deck("header.spice", RES, "cells.spice", "bias.sp", 3.3, [16], [0.79, 0.8], 0.005)
+
+
+SPAN = 0.006
+
+
+def ramps(trips, vdd=3.3):
+    # vin falls 5 mV/us in each segment; out falls when vin passes its trip
+    t = np.linspace(0, segment_times(len(trips) - 1, SPAN)[3] + 50e-9, 200001)
+    vin = np.full_like(t, 1.0)
+    out = np.full_like(t, vdd)
+    for index, trip in enumerate(trips):
+        start, _, ramp, end = segment_times(index, SPAN)
+        inside = (t >= start) & (t < (segment_times(index + 1, SPAN)[0]))
+        level = np.where(t < ramp, trip + SPAN, trip + SPAN - 5e3 * (t - ramp))
+        vin[inside] = level[inside]
+        out[inside] = np.where(level[inside] > trip, vdd, 0.0)
+    return {"x": t, "vin": vin, "out": out, "done": np.zeros_like(t)}
+
+
+@pytest.mark.parametrize("trips", [[0.7912, 0.7987], [0.7987, 0.7912]])
+def test_ramp_trips_in_either_order(trips):
+    found = ramp_trips(ramps(trips), 2, 3.3, SPAN)
+    print(f"ramp trips {[round(trip * 1e3, 3) for trip in found]} mV")
+    assert found == pytest.approx(trips, abs=2e-6)
+
+
+def test_ramp_without_a_trip_raises():
+    waves = ramps([0.79])
+    waves["out"][:] = 3.3
+    with pytest.raises(MeasurementError):
+        ramp_trips(waves, 1, 3.3, SPAN)
+    waves = ramps([0.79])
+    waves["done"][-1] = 3.3
+    with pytest.raises(MeasurementError):
+        ramp_trips(waves, 1, 3.3, SPAN)
+
+
+def test_cache_computes_once(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"code": 17}
+
+    assert cached(["a", "b"], compute) == {"code": 17}
+    assert cached(["a", "b"], compute) == {"code": 17}
+    assert cached(["a", "c"], compute) == {"code": 17}
+    assert len(calls) == 2
+    assert len(list((tmp_path / "build/cache").glob("*.json"))) == 2
+
+
+def test_seed_goes_only_without_mismatch():
+    first = without_seed("* tt sample 1\n.option seed=1 reltol=1e-4\n.lib x mos_tt\n")
+    second = without_seed("* tt sample 2\n.option seed=2 reltol=1e-4\n.lib x mos_tt\n")
+    assert first == second and "seed" not in first and ".lib x mos_tt" in first
+    with pytest.raises(MeasurementError):
+        without_seed(".option seed=7\n.lib x mos_tt_mismatch\n")
+
+
+def test_expected_trips_between_probed_codes():
+    trips = {0: 0.740, 16: 0.780, 31: 0.820}
+    print(expected_trips(trips, [8, 16, 20]))
+    assert expected_trips(trips, [8, 16, 20]) == pytest.approx([0.760, 0.780, 0.780 + 4 * 0.04 / 15])
+    with pytest.raises(MeasurementError):
+        expected_trips({0: 0.78, 16: 0.77}, [8])
+
+
+@pytest.mark.parametrize("target, code", [(0.761, 8), (0.7, 0), (0.9, 31), (0.7795, 16)])
+def test_nearest_code_in_and_out_of_range(target, code):
+    assert nearest_code({0: 0.740, 16: 0.780, 31: 0.820}, target) == code
