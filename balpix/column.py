@@ -47,7 +47,7 @@ LIGHT_OFF_LEVEL = 0.3
 # run that stops with a time step too small is repeated once at the other,
 # because where such a stall happens moves with the step.
 MAX_STEPS = (20e-9, 10e-9)
-RAMP_STEPS = (10e-9, 5e-9)
+RAMP_STEPS = (10e-9, 5e-9, 2e-9)
 
 # Held trip: the column samples from its operating point, smp falls at
 # HOLD_START, and each pixel's input then falls at RAMP_SLOPE through a

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from balpix.bench import run_ngspice, write_spiceinit
-from balpix.column import (COLUMN_REFERENCE, SAMPLE_LAG, SAMPLE_LEAD, LoadGroup,
-                           column_places, column_wires, level_steps, load_groups, pwl, wire_per_pitch)
+from balpix.column import (COLUMN_REFERENCE, RAMP_STEPS, SAMPLE_LAG, SAMPLE_LEAD, LoadGroup,
+                           column_places, column_wires, level_steps, load_groups, pwl, run_stepped,
+                           wire_per_pitch)
 from balpix.decks import RESET_LENGTH, ROOT, trim_bits, trip_deck
 from balpix.errors import MeasurementError
 from balpix.measure import crossing_time, trip_point, value_at
@@ -131,7 +132,8 @@ def segment_times(index, span):
     return start, hold, ramp, ramp + ramp_time
 
 
-def held_deck(header, header_text, netlist, bias_path, vdd, codes, starts, span):
+def held_deck(header, header_text, netlist, bias_path, vdd, codes, starts, span,
+              max_step=10e-9):
     """One transient of the middle pixel: for each code a sample, then a hold in which
     vin falls from its entry of starts (V) through twice span (V).
 
@@ -182,7 +184,7 @@ xcore vin rst_pd rst_latch smp vbpc{PLACE} vcpc{PLACE} trim4 trim3 trim2 trim1 t
 .control
 set wr_singlescale
 save v(xcore.out) v(vin) v(done)
-tran 2n {end:.10g} 0 10n
+tran 2n {end:.10g} 0 {max_step:.3g}
 wrdata ramps.txt v(xcore.out) v(vin) v(done)
 .endc
 .end
@@ -211,9 +213,9 @@ def held_trip_points(folder, name, header, netlist, vdd, codes, expected, span):
     write_spiceinit(folder)
     bias_path = schematic_bias(folder)
     starts = [trip + span for trip in expected]
-    deck = held_deck(header, Path(header).read_text(), netlist, bias_path, vdd, codes, starts,
-                     span)
-    run_ngspice(folder, name, deck)
+    run_stepped(folder, name,
+                lambda step: held_deck(header, Path(header).read_text(), netlist, bias_path, vdd,
+                                       codes, starts, span, step), RAMP_STEPS)
     waves = read_wrdata(folder / "ramps.txt", ["out", "vin", "done"])
     return ramp_trips(waves, len(codes), vdd, span)
 

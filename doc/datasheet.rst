@@ -562,58 +562,45 @@ Column mode
 -----------
 
 In column mode the pixels of a column share one pair of bias lines. One
-column_bias at the column's foot turns a 16 uA reference into vbpc and vcpc
-while smp is high, and each pixel_col samples the lines onto its own gates
-while rst is high and its latch is clear, then holds them through the
-conversion. Choose column mode where the per-pixel reference branch (0.5 uA
-from iref in every pixel during its conversion) and its 14 reference units
-cost too much power or area. Choose the per-pixel assembly where the frame
-cannot spare the longer reset, or where pixels must not share a reference.
+column_bias at the column's foot turns a 1 uA reference into vbpc and vcpc,
+17 uA while csmp is high and 2 uA otherwise, so the lines are always driven.
+Each pixel_col samples the lines onto its own gates while rst is high and its
+latch is clear, then holds them through the conversion. Choose column mode
+where the per-pixel reference branch (0.5 uA from iref in every pixel during
+its conversion) and its 14 reference units cost too much power or area.
+Choose the per-pixel assembly where pixels must not share a reference or
+the frame must start without a longer first reset.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pin of pixel_col
+   * - Pin
      - Supply
      - Function
-   * - vbpc, vcpc
+   * - vbpc, vcpc (pixel_col, column_bias)
      - vdda
-     - Column bias lines from column_bias, sampled while rst is high
-   * - rst
+     - Column bias lines, sampled by each pixel while its rst is high
+   * - rst (pixel_col)
      - vdda
-     - Reset and sample: high for 5 us in column mode, which also drives
-       column_bias's smp
-   * - others
+     - Reset and sample, high for 1.2 us each frame as in the pixel
+   * - iref (column_bias)
+     - vdda
+     - 1 uA into the column, from the chip's bias distribution
+   * - csmp (column_bias)
+     - vdda
+     - The column's sample: rises 400 ns before rst rises and falls 100 ns
+       after rst falls
+   * - others (pixel_col)
      -
      - As pixel, with vbpc and vcpc in place of iref
 
-.. list-table::
-   :header-rows: 1
+vdda must enter each column's rail at both ends. The first reset after
+power-up, or after a pause in which the held nodes have leaked toward vdda,
+must last at least 3.5 us, or the first frame must be discarded: from held
+nodes and lines at vdda the lines settle within 0.5 mV in DATASHEET_SETTLE
+(column_bias's own row on its extraction with a 64-pixel gate load).
 
-   * - Column timing and figure
-     - Value
-   * - Reset and sample length (rst and smp high)
-     - 5 us
-   * - Line settling from held nodes at vdda, within 0.5 mV
-     - 2.51 us (tt), 2.52 us (ss_cold), 2.57 us (ff_hot), column_bias's
-       row on its extraction with a 64-pixel gate load
-   * - First frame to discard
-     - none, since the reset covers the recovery from vdda
-   * - Column reference, while smp is high
-     - 16 uA
-   * - Mean power a pixel, mid-scale conversion, with 1/64 of column_bias
-     - 7.34 uW at tt (7.01 uW pixel, 1/64 of 20.9 uW column), column
-       power deck with core_col as schematic and column_bias extracted
-   * - Area
-     - core_col 1839.1 um2 (51.69 x 35.58 um), column_bias 4992 um2
-       (78 um2 a pixel), against core's 2385.1 um2
-
-The trip range of core_col is 75.1 mV at tt, 70.1 mV at ss_cold and 82.8 mV
-at ff_hot (its own row on its extraction, lines from a bench branch), as
-core's. The column's rows (conversion in the column, settling, crosstalk,
-held-vbp droop, trimmed sigma, power and idle current) are in
-benches/column.toml and run by ``make column``, outside CI. They have not
-yet passed at every corner, and no figure of them is stated here.
+DATASHEET_COLUMN
 
 Limits of these figures
 -----------------------

@@ -217,7 +217,7 @@ Findings on the reset device, the noise estimate and the column mode
        latch never joins the lines.
      - column bench: a pixel at about 1 uA and one at code 15 beside a dim
        pixel, and a frame that starts with their latches still set.
-     - open: the column bench runs outside CI (``make column``); in a development run at tt the dim pixel gave code 241 after a frame that started with its bright neighbours' latches set, as with dark neighbours, and at every corner the lines settled within 0.006 mV at every corner, but the tt conversion row is missed (2.10 LSB)
+     - covered in CI (signoff/column.toml), STATUS_M2
    * - M3
      - bias_mirror's five gate switches leak 60 to 120 pA onto a held vbp at
        ff_hot, a droop of 3 to 9 mV over 25.5 us.
@@ -226,23 +226,63 @@ Findings on the reset device, the noise estimate and the column mode
        vbp and selects its units by switches in the drains.
      - column_droop deck at ff_hot, trim codes 0 and 31; the column fault
        puts one trim bit's gate switch back on the held node.
-     - open: the droop deck and the fault are built and run outside CI (``make column``)
+     - covered in CI, STATUS_M3
    * - M4
      - After power-up or a pause the held nodes start at vdda, and a 200 ns
        sample cannot recover them.
      - medium
-     - The column's reset covers the whole recovery from vdda at ss_cold, and
-       the datasheet states it.
-     - column_bias's settling row; column bench, first frame from held nodes
-       at vdda, settling printed.
-     - column_bias row covered in CI, met (2.57 us at most against a 5 us reset); the column bench's first frame runs outside CI
+     - With the lines driven, an ordinary frame's 1.2 us reset needs no line
+       recovery. The first reset after power-up or a pause lasts at least
+       3.5 us, or the first frame is discarded, as the datasheet states.
+     - column_bias's settling row from held nodes and lines at vdda; column
+       bench, settling of the held vbp when the second frame's reset opens,
+       after a whole frame with the reference stepped down.
+     - covered in CI, STATUS_M4
    * - M5
      - The column's vdda drop during the sample is frozen into every pixel's
        bias.
      - medium
      - The sample is taken during reset, when every pixel draws its
        on-current whatever the scene, so the drop is the same each frame and
-       is trimmed out.
-     - column bench with the rail's resistance: the far pixel's drop during
-       the sample and the crosstalk of bright against dark neighbours.
-     - open: the column bench runs outside CI; development runs gave 0.13 to 0.15 mV of crosstalk with the rail's resistance and a far-pixel drop of 8.5 to 11.3 mV during the sample
+       is trimmed out, and vdda enters the rail at both ends (D5).
+     - column bench with the rail's resistance: the middle pixel's drop when
+       the sample ends and the crosstalk of bright against dark neighbours.
+     - covered in CI, STATUS_M5
+
+Findings on the column's second cut
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D4
+     - A column reference of 16 uA kept on all the time costs 0.83 uW a
+       pixel against a share of 0.5 uW, and 0.25 uA a pixel of idle current.
+     - medium
+     - column_bias steps down to its 2 uA keep-alive once csmp falls, a clock
+       period after rst, when every hold switch is open.
+     - column_power deck at tt (column_share row, the column's power over a
+       frame of 1.2 us reset and 256 clock periods shared by 64, reference
+       input included), column_idle deck at ff_hot with the column's hold
+       current shared by 64, and the droop deck with the line step across
+       the open hold switches.
+     - covered in CI, STATUS_D4
+   * - D5
+     - A far-end drop of 10 to 20 mV during the sample puts the far pixels'
+       trip 16 to 32 mV low, and the rail's resistance moves it with
+       temperature while the codes are held from tt.
+     - medium
+     - vdda enters the column's rail at both ends, and the rail is 2 um of
+       Metal2. The datasheet states the largest rail resistance allowed.
+     - column bench: rail resistors with the metal's temperature
+       coefficient, three drawn pixels at the middle of the column, the
+       middle's drop when each sample ends (column_vdda_drop row); column
+       trim on a pixel at the middle with the same rail.
+     - covered in CI, STATUS_D5

@@ -81,7 +81,6 @@ On a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
 |---|---|---|
 | `make linearity` | doc/linearity_results.rst, 32 photocurrents on the extracted core at tt | 32 minutes |
 | `make lag` | doc/lag_results.rst, a lit frame after a dark and a bright one, and a dark frame after each, at reset lengths of 200 to 1500 ns, every corner | 12 minutes on 8 cores |
-| `make column` | the column configuration (benches/column.toml), every corner | over an hour |
 | `make trim-steps` | doc/trim_steps_results.rst, the trip point at every trim code, every corner | 3 minutes |
 | `make model-curve` | doc/model_results.rst, the model's 32 frames at every corner | 8 minutes |
 | `make crossings` | doc/crossings.rst, each block's shortest bench at eight crossings of the ranges | |
@@ -107,7 +106,7 @@ The project needs these tools on the machine: ngspice 45 with the kit's OSDI mod
 | counter | rtl/counter.sv | clk rst_n stop q[7:0] |
 | pixel | circuits/pixel.sp | vdda vddd vss pd rst rst_n clk iref trim4..trim0 q0..q7 done |
 | trim_mirror | circuits/trim_mirror.sp, layout/bias_mirror.tcl (CELL=trim_mirror) | vbpc vcpc smp trim4 trim3 trim2 trim1 trim0 pdn x1 vbp vcp vdda vss |
-| column_bias | circuits/column_bias.sp, layout/column_bias.tcl | iref smp vbpc vcpc vdda vss |
+| column_bias | circuits/column_bias.sp, layout/column_bias.tcl | iref csmp vbpc vcpc vdda vss |
 | core_col | circuits/core_col.sp, layout/core.tcl (CELL=core_col) | pd rst_pd rst_latch smp vbpc vcpc trim4..trim0 done vdda vss |
 | pixel_col | circuits/pixel_col.sp | vdda vddd vss pd rst rst_n clk vbpc vcpc trim4..trim0 q0..q7 done |
 
@@ -142,7 +141,7 @@ The trim code is static. Code 16 sits mid-range, each code adds about 36 nA to t
 
 Every bench drives its controls through 1 kOhm with 1 ns edges, takes the reference current from an NMOS mirror with real compliance, and loads each block with the next one. The DC benches hold rst_latch high and rst_pd low, and stop with an error when a fine sweep holds no crossing. The drawn blocks' own benches are benches/pd_reset_level.sp, comparator_gain.sp, bias_mirror.sp, stop_latch_delay.sp and core_trim_range.sp. The design review and its status are in doc/design_review.rst, and the design failures met so far in doc/design_notes.rst.
 
-Five planted faults, each a patch applied by signoff to a copy, are caught in CI:
+Six planted faults, each a patch applied by signoff to a copy, are caught in CI:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -151,31 +150,26 @@ Five planted faults, each a patch applied by signoff to a copy, are caught in CI
 | tests/faults/pixel_trim_reversed.patch | circuit: the pixel's instance of core takes the trim bits in reverse order, which codes 0 and 31 cannot show | model_agreement (the model, built from the blocks, against the whole pixel) |
 | tests/faults/pd_reset_long.patch | circuit: the reset device 4.5 um long instead of 0.45 um, which moves the model's V_PD0 against I_D | pd_reset's reset_level row |
 | tests/faults/counter_full_seven_bits.patch | logic: the saturation flag on the low seven bits | logic_bench |
+| tests/faults/trim_gate_switch_on_vbp.patch | circuit: trim bit 4 of trim_mirror keeps a gate switch on the held vbp, in schematic and layout alike | the column's droop row, and trim_mirror's held_vbp_leak row |
 
 The model bench wires core, level shifter and counter itself, as pixel does, so that a slip in pixel's own wiring shows as a difference between the model and the whole pixel. A slip inside a block moves the model and the transistors together, so the model rows cannot catch it: with the long reset device the model follows V_PD0 to 2.19 V at tt and agrees within 0 LSB, and the reset_level row catches it instead.
 
 ## Column mode
 
-Column mode shares one pair of bias lines, vbpc and vcpc, across a column of 64 pixels. column_bias at the column's foot turns a 16 uA reference into the lines while smp is high, through a diode of 448 fingers of the pixel's 0.6/4 um unit (the per-pixel branch's current density) and a cascode diode 32 times the pixel's. Each pixel's core_col carries trim_mirror in place of bias_mirror: the same base and trim units, every unit gate on the held vbp, the trim bits selecting their units by switches in the drains, and hold switches from the lines closed by smp AND NOT pdn. pixel_col ties smp to rst, so a pixel samples the lines only while its reset holds pd high and its latch clear, and holds its bias through the conversion. No pixel can trip inside the window, and no trip reaches a converting pixel through the lines. In power-down trim_mirror pulls its held cascode gate to vdda and leaves the held vbp alone. The per-pixel assembly (core, pixel) is unchanged.
+Column mode shares one pair of bias lines, vbpc and vcpc, across a column of 64 pixels. column_bias at the column's foot takes a 1 uA reference into an NMOS mirror: two keep-alive units pull 2 uA from the lines at all times, and 15 more join them while csmp, the column's own sample, is high. The 17 uA flows through a diode of 448 fingers of the pixel's 0.6/4 um unit (the per-pixel branch's current density) and a cascode diode 32 times the pixel's, with 5 pF of MOS capacitance on vcpc. The lines are therefore always driven, at their sampling level while csmp is high and 115 to 152 mV (vbpc) and 302 to 389 mV (vcpc) nearer vdda between samples.
 
-The column's reset is 5 us. From held nodes at vdda (a first frame after power-up or a pause) the lines settle within 0.5 mV of their final value 2.51 to 2.57 us after smp rises (column_bias's own row, on its extraction with a 64-pixel gate load, `signoff run signoff/column_bias.toml`).
+Each pixel's core_col carries trim_mirror in place of bias_mirror: the same base and trim units with every unit gate on the held vbp, the trim bits selecting their units by switches in the drains, and hold switches from the lines closed by smp AND NOT pdn. pixel_col ties smp to rst. The vbp switch is a 0.6/0.4 um PMOS with a 0.3/0.4 um dummy on the held side, which turns on after the switch has opened, and a 0.3/0.4 um dummy on the line gated by smp, which takes the line side's charge first. The vcp switch is a 0.6/0.45 um NMOS with its dummy on a third, later phase. In power-down trim_mirror pulls the held cascode gate up to pdn, which is at vdda only in power-down, so in operation the pull-up sees its gate 1.6 V above both ends and leaks only through its junction. The held vbp is left alone. The column lines run on Metal3 and Metal4 above the cell's other wiring.
 
-| Cell | Area | Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| trim_mirror | 1341.4 um2 (37.70 x 35.58 um) | least step of the output current between codes, lines from a bench branch | at least 18 nA | 35.97 nA | 35.74 nA | 36.11 nA |
-| core_col | 1839.1 um2 (51.69 x 35.58 um) | trim range, code 31 less code 0 | at least 60 mV | 75.10 mV | 70.11 mV | 82.84 mV |
-| column_bias | 4992 um2, 78 um2 a pixel | line settling from vdda | at most 5 us | 2.51 us | 2.52 us | 2.57 us |
+| Column timing | Value |
+|---|---|
+| rst (smp) high, each frame | 1.2 us, as the pixel |
+| csmp rises | 400 ns (four clock periods) before rst |
+| csmp falls | 100 ns (one clock period) after rst falls, once every hold switch is open |
+| First reset after power-up or a pause | at least 3.5 us, or discard the first frame (the lines settle within 0.5 mV in 2.91 us at worst from held nodes at vdda) |
 
-These three cells are drawn, pass DRC and LVS and have their configurations in signoff/, which CI runs (figures from `signoff run` of each configuration at commit a894638, before the clean-clone run). The column's own rows (conversion, settling, crosstalk, held-vbp droop, trimmed sigma, power and idle current, and the planted fault trim_gate_switch_on_vbp, meant to fail the droop row) are in benches/column.toml with their benches (benches/column.py, column_droop.sp, column_trim.py, column_power.sp, column_idle.sp), run by `make column` and not by CI. The column bench takes 10 to 15 minutes a corner and the idle deck over half an hour at ff_hot, and the configuration has not yet passed whole at every corner, so it stands in signoff/pending. Development runs of the column bench (`signoff sim` of benches/column.toml at commits a894638 and 9607cf6, core_col and column_bias extracted, about 13 minutes a corner) gave:
+The rail vdda enters each column at both ends. The column bench carries Metal2 of 2 um width with a temperature coefficient of 0.29 %/K (1.57 Ohm a pixel pitch at 27 C, 102 Ohm end to end) and draws three whole pixels at the middle of the column, where the drop is largest, with the other 61 pixels in four load groups of transistors. The largest rail resistance allowed is the one that keeps the middle's drop during the sample within 2 mV at every corner, given in the datasheet.
 
-| Column figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Settling of the held vbp at the opening, first frame from vdda and next frame | 0.5 mV | 0.004 mV | 0.004 mV | 0.006 mV |
-| Crosstalk, dim pixel's trip with bright against dark neighbours | 0.5 mV | 0.13 mV | 0.15 mV | 0.15 mV |
-| Worst conversion error of the drawn pixels | 2 LSB at tt, 3 LSB at every corner | 2.10 LSB, missed (code 241 against 238.9) | 2.50 LSB | 1.67 LSB |
-| Far pixel's vdda drop during the sample | printed | 9.95 mV | 11.3 mV | 8.5 mV |
-
-The column power deck at tt gave 7.34 uW a pixel with its share of the column (core_col as schematic).
+COLUMN_FIGURES
 
 ## Open items
 
