@@ -597,10 +597,96 @@ the frame must start without a longer first reset.
 vdda must enter each column's rail at both ends. The first reset after
 power-up, or after a pause in which the held nodes have leaked toward vdda,
 must last at least 3.5 us, or the first frame must be discarded: from held
-nodes and lines at vdda the lines settle within 0.5 mV in DATASHEET_SETTLE
+nodes and lines at vdda the lines settle within 0.5 mV in 2.88 us (tt), 2.91 us (ss_cold) and 2.89 us
 (column_bias's own row on its extraction with a 64-pixel gate load).
 
-DATASHEET_COLUMN
+Figures of the clean-clone CI run at commit fd66a8b (signoff/column.toml),
+core_col and column_bias extracted. The column bench draws three whole
+pixel_col at the middle of the column, the far end from both rail feeds, and
+loads the rail and lines with the other 61 pixels in four groups of
+transistors. The rail is 2 um of Metal2 with a temperature coefficient of
+0.29 %/K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Conversion error of the drawn pixels
+     - 2 LSB at tt, 3 LSB
+     - 1.06 LSB
+     - 1.51 LSB
+     - 0.60 LSB
+   * - Held vbp against its settled value when the second frame opens
+     - 0.5 mV
+     - 0.12 mV
+     - 0.11 mV
+     - 0.11 mV
+   * - Held vbp 200 ns after rst falls, less the line before
+     - 1 mV
+     - 1.18 mV (missed)
+     - 0.74 mV
+     - 1.87 mV (missed)
+   * - Held trip less sampling trip
+     - 2 mV (stretch)
+     - 0.64 mV
+     - 1.11 mV
+     - 0.57 mV
+   * - vdda drop at the middle when the sample ends
+     - 2 mV
+     - 1.50 mV
+     - 1.48 mV
+     - 1.48 mV
+   * - Crosstalk of bright against dark neighbours
+     - 0.5 mV
+     - 0.012 mV
+     - 0.011 mV
+     - 0.011 mV
+   * - Held vbp droop over 25.5 us, codes 0 and 31
+     - 0.3 mV at ff_hot
+     - 0.15 mV
+     - 0.12 mV
+     - 0.24 mV
+   * - Held vcp drift over 25.5 us
+     - 20 mV
+     - 2.3 mV
+     - 1.9 mV
+     - 2.8 mV
+   * - Trip-point sigma after trim, 30 samples, codes found at tt
+     - 3 mV (stretch 1.5 mV)
+     - 0.75 mV
+     - 0.81 mV
+     - 0.99 mV
+   * - Mean power a pixel with 1/64 of the column, mid-scale
+     - 25 uW at tt (stretch 7.5 uW)
+     - 7.75 uW (stretch missed)
+     -
+     -
+   * - Current a pixel after the trip with 1/64 of the column
+     - 0.5 uA at ff_hot (stretch 0.35 uA)
+     -
+     -
+     - 0.386 uA
+
+The column's rail must stay under 130 Ohm end to end, fed at both ends, for
+the 2 mV drop at the middle; the bench's rail measures 102, 103 and 99 Ohm
+at tt, ss_cold and ff_hot. Each pixel's held trip sits 733.7 mV (code 0),
+777.6 mV (code 16) and 810.9 mV (code 31) at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Area
+     - Value
+   * - core_col
+     - 1939.5 um2 (54.45 x 35.62 um), against core's 2385.1 um2
+   * - column_bias
+     - 6563 um2 (83.2 x 78.9 um), 103 um2 a pixel
+   * - Pixel with its share of column_bias
+     - 2042 um2 of core area, against core's 2385 um2
 
 Limits of these figures
 -----------------------
@@ -613,17 +699,16 @@ level shifter is a schematic with a wire estimate. Dark-current compensation
 and per-pixel trim storage are outside this IP.
 
 The sections from Specification to Power and Changes carry the figures of
-the CI run at commit ac18a49, which ended SIGNOFF PASS for every
-configuration, with the 0.3/0.45 um reset device and a 200 ns reset. The
-reset device is now 1.2/0.45 um and the reset 1.2 us, and the CI run at
-commit a894638 (SIGNOFF PASS for every configuration) moved some of them:
-the conversion error is 1.10, 1.56 and 0.64 LSB at tt, ss_cold and ff_hot,
-the model's INL 0.71, 0.74 and 0.82 LSB, the idle current 0.358 uA at code
-255, V_PD0 at 8 nA 2.430, 2.064 and 2.806 V, and the bias recovers inside
-the reset. The README's tables carry that run's figures. The sections
-Operation, Temporal noise and Column mode give the present design. The
-sweeps come from the commits named in their result files. The lag sweep ran
-on the sources committed as d065695, before that commit, so its files name
-68adc12 with uncommitted changes. The plots are made
+the CI run at commit ac18a49, with the 0.3/0.45 um reset device and a 200 ns
+reset. The reset device is now 1.2/0.45 um and the reset 1.2 us, and the CI
+run at commit fd66a8b, whose figures the README's tables carry, moved some
+of them: the conversion error is 1.10, 1.56 and 0.64 LSB at tt, ss_cold and
+ff_hot, the model's INL 0.71, 0.74 and 0.82 LSB, the power 8.74 uW at tt,
+the idle current 0.358 uA at code 255, V_PD0 at 8 nA 2.430, 2.064 and
+2.806 V, and the bias recovers inside the reset. The sections Operation,
+Temporal noise and Column mode give the present design. The sweeps come from
+the commits named in their result files. The lag sweep ran on the sources
+committed as d065695, before that commit, so its files name 68adc12 with
+uncommitted changes. The plots are made
 by ``make plots`` (doc/plot_datasheet.py) from doc/data, whose files name the
 run that made them.

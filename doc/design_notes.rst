@@ -419,10 +419,17 @@ The drawn column's operating point failed
 With the new column_bias the column decks' operating point failed (gmin and
 source stepping both) on the netlist with its parallel fingers joined, while
 the same deck without rshunt=1e14, or with the netlist as extracted, ran. The
-rshunt option is gone from the column decks. The held trip ramps once
-stopped with a time step too small at 3.2 us on the bench reference's
-branch; they and the frames are repeated once at half the largest step when
-that happens.
+rshunt option is gone from the column bench's decks. The held trip ramps
+once stopped with a time step too small at 3.2 us on the bench reference's
+branch. The frames are repeated once at half the largest step when that
+happens, and the ramps at 5 and then 2 ns.
+
+In the column trim, some mismatch samples found no operating point for
+their DC sweeps (gmin and source stepping both failed), with the deselected
+trim drains left floating at code 0. The trim's decks put 1e13 ohm from
+every node to ground (at most 0.3 pA), which gives them one. The held trip
+ramps of 2 to 4 samples a corner then stalled on the bench reference or a
+load group's sample node, and now run again at smaller steps as above.
 
 Counters in one column deck shared their state
 ----------------------------------------------

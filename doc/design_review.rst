@@ -217,7 +217,7 @@ Findings on the reset device, the noise estimate and the column mode
        latch never joins the lines.
      - column bench: a pixel at about 1 uA and one at code 15 beside a dim
        pixel, and a frame that starts with their latches still set.
-     - covered in CI (signoff/column.toml), STATUS_M2
+     - covered in CI (signoff/column.toml), met: the second frame starts with the three drawn pixels' latches set, the dim pixel reads 240 against 238.9 at tt with bright as with dark neighbours, and the column's conversion row holds at every corner (1.06, 1.51 and 0.60 LSB)
    * - M3
      - bias_mirror's five gate switches leak 60 to 120 pA onto a held vbp at
        ff_hot, a droop of 3 to 9 mV over 25.5 us.
@@ -226,7 +226,7 @@ Findings on the reset device, the noise estimate and the column mode
        vbp and selects its units by switches in the drains.
      - column_droop deck at ff_hot, trim codes 0 and 31; the column fault
        puts one trim bit's gate switch back on the held node.
-     - covered in CI, STATUS_M3
+     - covered in CI, met: the droop deck gives 0.24 mV at ff_hot against 0.3 mV, and the planted fault trim_gate_switch_on_vbp fails it; trim_mirror's held_vbp_leak row gives 1.63 pA at ff_hot and fails with the fault at 18.7 pA
    * - M4
      - After power-up or a pause the held nodes start at vdda, and a 200 ns
        sample cannot recover them.
@@ -237,7 +237,7 @@ Findings on the reset device, the noise estimate and the column mode
      - column_bias's settling row from held nodes and lines at vdda; column
        bench, settling of the held vbp when the second frame's reset opens,
        after a whole frame with the reference stepped down.
-     - covered in CI, STATUS_M4
+     - covered in CI, met: the lines settle from vdda in 2.88 to 2.91 us, under the stated 3.5 us first reset, and the second frame's held vbp lies within 0.12 mV of its settled value
    * - M5
      - The column's vdda drop during the sample is frozen into every pixel's
        bias.
@@ -247,7 +247,7 @@ Findings on the reset device, the noise estimate and the column mode
        is trimmed out, and vdda enters the rail at both ends (D5).
      - column bench with the rail's resistance: the middle pixel's drop when
        the sample ends and the crosstalk of bright against dark neighbours.
-     - covered in CI, STATUS_M5
+     - covered in CI, met: the middle pixel's drop is 1.48 to 1.50 mV when the sample ends, the same each frame within 0.03 mV, and the crosstalk 0.011 to 0.012 mV
 
 Findings on the column's second cut
 -----------------------------------
@@ -273,7 +273,7 @@ Findings on the column's second cut
        input included), column_idle deck at ff_hot with the column's hold
        current shared by 64, and the droop deck with the line step across
        the open hold switches.
-     - covered in CI, STATUS_D4
+     - covered in CI, met: the column's share is 0.21 uW at tt against 0.5 uW (0.20 uW in the column bench's own frames), and the idle row includes the 3.1 uA of hold current shared by 64
    * - D5
      - A far-end drop of 10 to 20 mV during the sample puts the far pixels'
        trip 16 to 32 mV low, and the rail's resistance moves it with
@@ -285,4 +285,4 @@ Findings on the column's second cut
        coefficient, three drawn pixels at the middle of the column, the
        middle's drop when each sample ends (column_vdda_drop row); column
        trim on a pixel at the middle with the same rail.
-     - covered in CI, STATUS_D5
+     - covered in CI, met: 1.48 to 1.50 mV at the middle against 2 mV, the column trim runs at the middle on the same rail, and the datasheet states 130 Ohm end to end as the largest rail

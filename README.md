@@ -19,7 +19,7 @@ The comparator is the simplified design of the published 0.35 um digital pixel, 
 
 ## Results
 
-Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit a894638), which ended SIGNOFF PASS for every configuration, unless the row names another run. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
+Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit fd66a8b), unless the row names another run. The run (make test 2004 s) ended SIGNOFF PASS for every configuration but the column's, which ended SIGNOFF OPEN with only its held-vbp step row, on signoff/pending, missed. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure comes from the last clean-clone CI run (`signoff run` on each confi
 | Trip-point sigma before trim, 30 samples | printed | 3.91 mV | 3.89 mV | 3.93 mV | extracted core | printed |
 | Comparator DC gain, least over 32 codes | at least 1000 V/V | 6047 V/V | 6891 V/V | 4594 V/V | extracted core | met |
 | Trip-point shift with the 3.3 V supply, code 16 | 40 mV/V | 1.0 mV/V | 1.4 mV/V | 0.8 mV/V | extracted core | met |
-| Mean power, mid-scale conversion | 25 uW at tt | 8.75 uW (7.15 analog, 1.60 logic), code 130 | | | extracted core, gate-level counter | met |
+| Mean power, mid-scale conversion | 25 uW at tt | 8.74 uW (7.15 analog, 1.60 logic), code 130 | | | extracted core, gate-level counter | met |
 | Current after the trip, clock running | 0.5 uA at ff_hot | | | 0.358 uA (0.0005 vdda, 0.3574 vddd), code 255 | extracted core, gate-level counter | met |
 | Model against transistors, mid-scale code | 2 LSB | 0 LSB (129, 129) | 0 LSB (129, 129) | 1 LSB (128, 129) | model against extracted core | met |
 | Model best-fit INL, 32 photocurrents, codes 16 to 250 | 1 LSB | 0.71 LSB | 0.74 LSB | 0.82 LSB | model | met |
@@ -75,7 +75,7 @@ On a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
     make run     # Python environment, counter views, layouts, one whole-pixel conversion at typical
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run), and its last run on a clean clone (commit a894638) took 24.5 minutes (1470 s) on 8 cores, while other simulations shared the machine, and ended SIGNOFF PASS for every configuration. Longer runs, outside CI, record their results in doc/:
+`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run). It runs the pixel's and the column's configurations side by side and the drawn blocks' one after another, and its last run on a clean clone (commit fd66a8b) took 33.4 minutes (2004 s) on 8 cores and ended SIGNOFF PASS for every configuration but the column's (SIGNOFF OPEN, section Open items). Longer runs, outside CI, record their results in doc/:
 
 | Target | Result | Time on 2 cores |
 |---|---|---|
@@ -169,8 +169,43 @@ Each pixel's core_col carries trim_mirror in place of bias_mirror: the same base
 
 The rail vdda enters each column at both ends. The column bench carries Metal2 of 2 um width with a temperature coefficient of 0.29 %/K (1.57 Ohm a pixel pitch at 27 C, 102 Ohm end to end) and draws three whole pixels at the middle of the column, where the drop is largest, with the other 61 pixels in four load groups of transistors. The largest rail resistance allowed is the one that keeps the middle's drop during the sample within 2 mV at every corner, given in the datasheet.
 
-COLUMN_FIGURES
+The column's rows are in signoff/column.toml, which CI runs with the other configurations. Its benches are benches/column.py (the column of 64 pixels, its DC trip sweeps, held trip ramps after a sample, C_D and two scenes of frames), column_droop.sp, column_trim.py (a pixel at the middle of the column with the other 63 as load groups and column_bias from its schematic, one mismatch sample a run), column_power.sp and column_idle.sp (pixel_col with the counter's gate netlist). The drawn cells' own benches are trim_mirror_step.sp, trim_mirror_leak.sp, core_col_trim_range.sp, column_bias_settle.sp and column_bias_edge.sp. Figures from the clean-clone CI run named in Results, core_col and column_bias extracted:
+
+| Column row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Conversion error of the drawn pixels (codes 1, 15 and about 240) | 2 LSB at tt, 3 LSB at every corner | 1.06 LSB | 1.51 LSB | 0.60 LSB | met |
+| Settling of the held vbp when the second frame's reset opens | 0.5 mV | 0.12 mV | 0.11 mV | 0.11 mV | met |
+| Held vbp 200 ns after rst falls less the line before | 1 mV | 1.18 mV | 0.74 mV | 1.87 mV | missed at tt and ff_hot, pending |
+| Held trip less sampling trip, same slow ramp (stretch) | 2 mV | 0.64 mV | 1.11 mV | 0.57 mV | met |
+| vdda drop at the middle of the column when the sample ends | 2 mV | 1.50 mV | 1.48 mV | 1.48 mV | met |
+| Crosstalk, dim pixel's trip with bright against dark neighbours | 0.5 mV | 0.012 mV | 0.011 mV | 0.011 mV | met |
+| Held vbp droop over a 25.5 us hold, codes 0 and 31 | 0.3 mV at ff_hot | 0.15 mV | 0.12 mV | 0.24 mV | met |
+| Held vcp drift over the same hold | 20 mV | 2.3 mV | 1.9 mV | 2.8 mV | met |
+| Trip-point sigma after trim, a pixel at the middle, 30 samples, codes found at tt on the held trip | 3 mV (stretch 1.5 mV) | 0.75 mV | 0.81 mV | 0.99 mV | met |
+| Trip-point sigma at code 16, same samples | printed | UN0.75 mV | UN0.81 mV | UN0.99 mV | printed |
+| Mean power a pixel, mid-scale conversion, with 1/64 of the column | 25 uW at tt (stretch 7.5 uW) | 7.75 uW | | | met, stretch missed |
+| The column's share of that power, reference included | 0.5 uW at tt | 0.21 uW | | | met |
+| Current a pixel after the trip, with 1/64 of the column's hold current | 0.5 uA at ff_hot (stretch 0.35 uA) | | | 0.386 uA | met, stretch missed |
+| core_col area (stretch) | 2000 um2 | 1939.5 um2 | | | met |
+
+The planted fault trim_gate_switch_on_vbp fails the droop row. The column bench also prints the column's share of the power from its own frames (0.20 uW at tt), the sampling and held trips of each drawn pixel, and each frame's figures. The drawn pixels' held trips, which the formula uses, lie 733.7, 810.9 and 777.6 mV at tt for trim codes 0, 31 and 16.
+
+The held vbp step misses its 1 mV at tt and ff_hot after four recorded attempts (doc/design_notes.rst). The held vbp lands 1.5 to 2.4 mV above the line as its switch opens and then moves with the comparator's own nodes; the held trip, which the conversion and the trim use, stays within 1.1 mV of the sampling trip.
+
+Each drawn column cell passes DRC, LVS and extraction in its own configuration:
+
+| Cell | Area | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| trim_mirror | 1342.9 um2 (37.70 x 35.62 um) | least step of the output current between codes | at least 18 nA | 35.97 nA | 35.74 nA | 36.11 nA |
+| trim_mirror | | held vcp leak, hold switches open, lines stepped down | at most 1 pA at ff_hot | | | 0.029 pA |
+| trim_mirror | | held vbp leak, same | at most 5 pA at ff_hot | | | 1.63 pA |
+| core_col | 1939.5 um2 (54.45 x 35.62 um) | trim range, code 31 less code 0 | at least 60 mV | 75.10 mV | 70.11 mV | 82.84 mV |
+| column_bias | 6563 um2 (83.2 x 78.9 um), 103 um2 a pixel | line settling from held nodes and lines at vdda | at most 5 us | 2.88 us | 2.91 us | 2.89 us |
+
+The held vbp leak on the extraction is pessimistic: Magic gives the shorted dummy on vbp the diffusion of the whole net, while the schematic leaks 0.10 pA. column_bias's edge bench also prints the line kick when 64 pixels' switches open (0.15, 1.20 and 1.75 mV at 20 ns, a stretch row of 0.5 mV met only at tt).
+
+The column's rail must stay under 130 Ohm end to end (fed at both ends) for the 2 mV drop: the bench's 2 um Metal2 rail measures 102, 103 and 99 Ohm at tt, ss_cold and ff_hot, and the middle's drop scales with it.
 
 ## Open items
 
-signoff/pending, which CI prints, holds the column configuration and its fault, which run outside CI (section Column mode). The V_PD0 spread of the widened reset device is 7.08 mV sigma over 30 samples at tt against the 7 mV target (a stretch row, printed), while the mid-scale code spread it sets is 0.54 LSB against 1 LSB.
+signoff/pending, which CI prints, holds one row: the column's held vbp step, missed at tt and ff_hot after four recorded attempts (section Column mode). The V_PD0 spread of the widened reset device is 7.08 mV sigma over 30 samples at tt against the 7 mV target (a stretch row, printed), while the mid-scale code spread it sets is 0.54 LSB against 1 LSB. That run took 33.4 minutes on 8 cores, over the 30-minute target: the column's power and idle decks each run over 25 minutes on the extracted column_bias, whose 540 single fingers they simulate as drawn, and the column bench took up to 22 minutes a corner (ss_cold) under CI's load.
