@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from balpix.bench import run_ngspice, write_spiceinit
-from balpix.column import (COLUMN_REFERENCE, RAMP_STEPS, SAMPLE_LAG, SAMPLE_LEAD, LoadGroup,
-                           column_places, column_wires, level_steps, load_groups, pwl, run_stepped,
-                           wire_per_pitch)
+from balpix.column import (COLUMN_REFERENCE, RAMP_STEPS, SAMPLE_LAG, SAMPLE_LEAD, Drawn,
+                           LoadGroup, column_places, column_wires, level_steps, load_groups, pwl,
+                           run_stepped, wire_per_pitch)
 from balpix.decks import RESET_LENGTH, ROOT, trim_bits, trip_deck
 from balpix.errors import MeasurementError
 from balpix.measure import crossing_time, trip_point, value_at
@@ -55,17 +55,13 @@ def schematic_bias(folder):
 
 
 def _column(header_text, bias_path):
-    places = column_places([_Pixel()], GROUPS)
+    places = column_places([Drawn("trimmed", PLACE, 0, [])], GROUPS)
     return f"""\
 .include {bias_path}
 {FOOT}
 {column_wires(places, wire_per_pitch(header_text))}
 {load_groups(GROUPS, "smp", "0")}
 """
-
-
-class _Pixel:
-    position = PLACE
 
 
 def column_trip_deck(header, header_text, netlist, bias_path, vdd, codes, prefix):
@@ -157,8 +153,8 @@ def held_deck(header, header_text, netlist, bias_path, vdd, codes, starts, span,
     end = segment_times(len(codes) - 1, span)[3] + 50e-9
 
     def levels(points):
-        first = [value for time, value in points if time == 0.0]
-        return pwl(level_steps(first[0] if first else vdd, [p for p in points if p[0] > 0]))
+        # Every bit's first point is its level at time 0
+        return pwl(level_steps(points[0][1], points[1:]))
 
     sources = "\n".join(
         f"vt{bit} s{bit} 0 {levels(bits[bit])}\nrt{bit} s{bit} trim{bit} 1k" for bit in bits)
