@@ -131,6 +131,58 @@ def merge_parallel(netlist_text):
     return "\n".join(merged) + "\n"
 
 
+def subcircuits(text):
+    """Subcircuit names defined in a netlist text, lower case."""
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+
+
+def kit_cells(library_text, names):
+    """The subcircuits of the kit's cell netlist with the given names, in its order."""
+    wanted = {name.lower() for name in names}
+    kept, inside = [], False
+    for line in library_text.splitlines():
+        tokens = line.split()
+        if tokens[:1] and tokens[0].lower() == ".subckt" and len(tokens) > 1:
+            inside = tokens[1].lower() in wanted
+        if inside:
+            kept.append(line)
+        if tokens[:1] and tokens[0].lower() == ".ends":
+            inside = False
+    missing = wanted - subcircuits("\n".join(kept))
+    if missing:
+        raise MeasurementError(f"kit cell netlist lacks {', '.join(sorted(missing))}")
+    return "\n".join(kept) + "\n"
+
+
+def instantiated(text):
+    """Subcircuit names that the instances of a netlist text use, lower case."""
+    names = set()
+    for line in text.splitlines():
+        tokens = [token for token in line.split() if "=" not in token]
+        if len(tokens) > 1 and tokens[0][0] in "xX":
+            names.add(tokens[-1].lower())
+    return names
+
+
+def supply_deck(deck_text, includes):
+    """A column supply deck with its bench includes replaced by the given files.
+
+    The deck names circuits/pixel_col.sp and build/counter_gates.sp relative
+    to benches/; in their place come, in order, the files of includes (header,
+    joined netlist, pixel, counter and the kit cells that it uses).
+    """
+    lines = deck_text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(".include ")]
+    names = [lines[index].split(None, 1)[1].strip() for index in found]
+    if names != ["../circuits/pixel_col.sp", "../build/counter_gates.sp"]:
+        raise MeasurementError(f"supply deck includes {names}, not the pixel and its counter")
+    if not lines or not lines[0].startswith("*"):
+        raise MeasurementError("supply deck has no title line")
+    body = [line for index, line in enumerate(lines) if index not in found]
+    return "\n".join([body[0], *(f".include {path}" for path in includes), *body[1:]]) + "\n"
+
+
 def _kit_device(tokens):
     # An instance of a kit MOS device that carries no multiplier yet
     if not tokens or tokens[0][0] not in "xX":
@@ -300,12 +352,26 @@ xin x1 vdda vss vss sg13_hv_nmos {fingers(1, 2)} l=2u
 """
 
 
+# Column counters count a digital clock that rises at every clock period and
+# falls half-way, 0.6 ns ahead of the sensed edges of a clock line. The clock
+# line couples into no analog block in these decks, and its edges took two
+# thirds of a column transient's time steps. The pixel's own benches keep it.
+SENSED_CLOCK = "asense [%vd(clk half) %vd(rst_n half) %vd(stop half)] [dclk drst dstop]"
+SENSED_WITHOUT_CLOCK = "asense [%vd(rst_n half) %vd(stop half)] [drst dstop]"
+COUNTER_CLOCK = """\
+vclock_control clock_control vss 0
+aclock clock_control dclk clock_{index}
+.model clock_{index} d_osc cntl_array=[-1 1] freq_array=[{frequency:.6g} {frequency:.6g}]
++ duty_cycle=0.5 init_phase=180"""
+
+
 def counter_copies(folder, count):
     """One d_cosim counter a drawn pixel, counter_1 to counter_count, in one file.
 
     Instances of one library share its static state, so each loads its own
     copy. Each also needs its own irreversible value: two instances with the
-    same one crash ngspice 45.
+    same one crash ngspice 45. Each counts a digital clock of its own in place
+    of the sensed clock line (see COUNTER_CLOCK).
     """
     folder = Path(folder)
     library = ROOT / "build/counter_cosim.so"
@@ -344,8 +410,14 @@ def _counter_text(source, index, library):
         elif tokens and tokens[0].lower().startswith("a") and tokens[-1] in models:
             line = line[:line.rindex(tokens[-1])] + f"{tokens[-1]}_{index}"
             renamed.add("instance " + tokens[-1])
+            if tokens[-1] == "sense":
+                if not line.startswith(SENSED_CLOCK):
+                    raise MeasurementError("counter_cosim.sp no longer senses clk first")
+                line = SENSED_WITHOUT_CLOCK + line[len(SENSED_CLOCK):]
+                lines.append(COUNTER_CLOCK.format(index=index, frequency=1 / CLOCK_PERIOD))
+                renamed.add("clock")
         lines.append(line)
-    expected = {"subckt", "ends", *models, *(f"instance {model}" for model in models)}
+    expected = {"subckt", "ends", "clock", *models, *(f"instance {model}" for model in models)}
     if renamed != expected:
         raise MeasurementError(f"counter_cosim.sp: could not rename {sorted(expected - renamed)}")
     return "\n".join(lines) + "\n"
@@ -504,8 +576,9 @@ xbias iref csmp vbpc0 vcpc0 supply_bias 0 column_bias
 * rail and bias lines
 {column_wires(places, wire)}
 
-* controls through 1 kOhm with 1 ns edges
-vclk ck 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+* controls through 1 kOhm with 1 ns edges. The counters count their own
+* digital clock, so the clock line stays low.
+vclk ck 0 0
 rclk ck clk 1k
 vrst rs 0 {pwl(rst)}
 rrst rs rst 1k

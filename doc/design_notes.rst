@@ -457,3 +457,22 @@ single-finger devices, which made a column run about 5.5 times slower, so
 the column bench joins identical kit devices before it simulates, and the
 column trim, which runs mismatch samples, takes column_bias from its
 schematic, whose mismatch moves every pixel of the column alike.
+
+The column runs took CI over 30 minutes
+---------------------------------------
+
+CI on 8 cores took 33.4 minutes with the column in it. The column's power
+and idle decks took 28 and 31 minutes because they simulated the extracted
+column_bias with its fingers apart, and the column bench took 14 minutes at
+ss_cold on its own and 19 under CI's load. Two thirds of a column
+transient's time steps fell within 5 ns of a clock edge, where the analog
+clock line, sensed by each counter's d_cosim bridge, forced steps of a few
+picoseconds. Clock edges of 5 ns cut the steps by 13 % and a smooth clock
+waveform added steps. The power and idle decks now run through
+benches/column_supply.py on the netlist with its parallel fingers joined
+(7.4 and 7.8 minutes, 7.7492 uW and 0.38563 uA against 7.7493 uW and 0.38583
+uA before), and the column bench's counters count a digital 10 MHz clock in
+their d_cosim model while the clock line stays low. The column bench at
+ss_cold then took 5.4 minutes, and its figures moved by at most 0.002 mV and
+0.0013 LSB, except the crosstalk (0.0114 to 0.0133 mV). The pixel's own
+benches keep the analog clock into the counter.

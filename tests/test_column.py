@@ -172,6 +172,9 @@ def test_counter_copies_rename_every_model(tmp_path, monkeypatch):
     assert ".subckt counter_2 " in text and ".ends counter_2" in text
     assert f'simulation="{tmp_path}/counter_2.so" irreversible=2' in text
     assert "alogic [dclk drst dstop] [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] logic_1" in text
+    assert "asense [%vd(rst_n half) %vd(stop half)] [drst dstop] sense_2" in text
+    assert "aclock clock_control dclk clock_2" in text
+    assert "freq_array=[1e+07 1e+07]" in text and "%vd(clk half)" not in text
     assert (tmp_path / "counter_1.so").read_bytes() == b"library"
 
 
@@ -183,6 +186,17 @@ def test_counter_copies_refuse_an_unknown_counter(tmp_path, monkeypatch):
     (tmp_path / "circuits/counter_cosim.sp").write_text(source.replace(" logic\n", " logic2\n"))
     monkeypatch.setattr(column, "ROOT", tmp_path)
     with pytest.raises(MeasurementError):
+        column.counter_copies(tmp_path, 1)
+
+
+def test_counter_copies_refuse_a_counter_without_a_sensed_clock(tmp_path, monkeypatch):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build/counter_cosim.so").write_bytes(b"library")
+    (tmp_path / "circuits").mkdir()
+    source = (column.ROOT / "circuits/counter_cosim.sp").read_text()
+    (tmp_path / "circuits/counter_cosim.sp").write_text(source.replace("%vd(clk half) ", ""))
+    monkeypatch.setattr(column, "ROOT", tmp_path)
+    with pytest.raises(MeasurementError, match="senses clk"):
         column.counter_copies(tmp_path, 1)
 
 
@@ -307,3 +321,57 @@ def test_merge_refuses_a_broken_netlist():
         column.merge_parallel(".subckt a x\nX0 x x 0 0 sg13_hv_nmos w=1u l=1u\n")
     with pytest.raises(MeasurementError):
         column.merge_parallel(".ends a\n")
+
+
+KIT_TEXT = """* kit cells
+.subckt sg13g2_inv_1 Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+.subckt sg13g2_and2_1 X A B VDD VSS
+MN0 X A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ENDS
+.subckt sg13g2_dfrbp_1 Q Q_N D CLK RESET_B VDD VSS
+MN0 Q D VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+"""
+
+
+def test_kit_cells_keep_only_the_named_subcircuits():
+    text = column.kit_cells(KIT_TEXT, {"sg13g2_dfrbp_1", "SG13G2_INV_1"})
+    assert column.subcircuits(text) == {"sg13g2_inv_1", "sg13g2_dfrbp_1"}
+    assert "MN0 X A" not in text
+    assert text.count(".ends") == 2
+
+
+def test_kit_cells_refuse_a_missing_cell():
+    with pytest.raises(MeasurementError, match="sg13g2_nor2_1"):
+        column.kit_cells(KIT_TEXT, {"sg13g2_inv_1", "sg13g2_nor2_1"})
+
+
+def test_instances_name_their_subcircuits():
+    text = "x1 n1 stop vddd vss sg13g2_inv_1\nx2 a b c sg13g2_nand4_1 m=2\nr1 a b 1k\n"
+    assert column.instantiated(text) == {"sg13g2_inv_1", "sg13g2_nand4_1"}
+
+
+SUPPLY_DECK = """* column_idle: current after the trip
+.include ../circuits/pixel_col.sp
+.include ../build/counter_gates.sp
+.param id=4.9n
+vdd vdda 0 {vdd}
+.end
+"""
+
+
+def test_supply_deck_puts_the_includes_after_the_title():
+    lines = column.supply_deck(SUPPLY_DECK, ["h.spice", "m.spice", "p.sp"]).splitlines()
+    assert lines[:4] == ["* column_idle: current after the trip", ".include h.spice",
+                         ".include m.spice", ".include p.sp"]
+    assert lines[4] == ".param id=4.9n"
+    assert not any("../" in line for line in lines)
+
+
+def test_supply_deck_refuses_other_includes():
+    with pytest.raises(MeasurementError):
+        column.supply_deck(SUPPLY_DECK.replace("counter_gates", "counter_cosim"), ["h"])
+    with pytest.raises(MeasurementError):
+        column.supply_deck(SUPPLY_DECK.replace("* column_idle", "vx a 0 1 *"), ["h"])

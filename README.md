@@ -169,7 +169,7 @@ Each pixel's core_col carries trim_mirror in place of bias_mirror: the same base
 
 The rail vdda enters each column at both ends. The column bench carries Metal2 of 2 um width with a temperature coefficient of 0.29 %/K (1.57 Ohm a pixel pitch at 27 C, 102 Ohm end to end) and draws three whole pixels at the middle of the column, where the drop is largest, with the other 61 pixels in four load groups of transistors. The largest rail resistance allowed is the one that keeps the middle's drop during the sample within 2 mV at every corner, given in the datasheet.
 
-The column's rows are in signoff/column.toml, which CI runs with the other configurations. Its benches are benches/column.py (the column of 64 pixels, its DC trip sweeps, held trip ramps after a sample, C_D and two scenes of frames), column_droop.sp, column_trim.py (a pixel at the middle of the column with the other 63 as load groups and column_bias from its schematic, one mismatch sample a run), column_power.sp and column_idle.sp (pixel_col with the counter's gate netlist). The drawn cells' own benches are trim_mirror_step.sp, trim_mirror_leak.sp, core_col_trim_range.sp, column_bias_settle.sp and column_bias_edge.sp. Figures from the clean-clone CI run named in Results, core_col and column_bias extracted:
+The column's rows are in signoff/column.toml, which CI runs with the other configurations. Its benches are benches/column.py (the column of 64 pixels, its DC trip sweeps, held trip ramps after a sample, C_D and two scenes of frames), column_droop.sp, column_trim.py (a pixel at the middle of the column with the other 63 as load groups and column_bias from its schematic, one mismatch sample a run), column_power.sp and column_idle.sp (pixel_col with the counter's gate netlist, run by benches/column_supply.py). The column bench and its supply decks simulate the drawn cells with their identical parallel fingers joined, and the column bench's counters count a digital 10 MHz clock inside their d_cosim model, while the pixel's own benches sense a clock line. The drawn cells' own benches are trim_mirror_step.sp, trim_mirror_leak.sp, core_col_trim_range.sp, column_bias_settle.sp and column_bias_edge.sp. Figures from the clean-clone CI run named in Results, core_col and column_bias extracted:
 
 | Column row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
