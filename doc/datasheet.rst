@@ -149,10 +149,10 @@ judged by ``signoff run signoff/balpix.toml`` in CI.
      - Source
    * - Conversion error, 3 photocurrents at trim codes 0 and 31
      - 2 LSB at tt, 3 LSB at every corner
-     - 1.21 LSB
-     - 1.60 LSB
      - 1.10 LSB
-     - 0.79 LSB (tt)
+     - 1.56 LSB
+     - 0.64 LSB
+     - 0.90 LSB (tt)
      - extracted core, conversion bench, CI run
    * - Trip-point sigma after trim, 30 samples
      - 3 mV (stretch 1.5 mV)
@@ -182,19 +182,19 @@ judged by ``signoff run signoff/balpix.toml`` in CI.
      - 0.8 mV/V
      - 38.6 mV/V (ss_cold)
      - extracted core, psr bench, CI run
-   * - Mean power, mid-scale conversion (code 130), both supplies, iref included
+   * - Mean power, mid-scale conversion (code 133), both supplies, iref included
      - 25 uW at tt
-     - 8.75 uW
+     - 8.74 uW
      -
      -
-     - 16.25 uW
+     - 16.26 uW
      - extracted core with the counter's gate netlist, power bench, CI run
    * - Current after the trip, clock running, both supplies
      - 0.5 uA at ff_hot
      -
      -
-     - 0.314 uA
-     - 0.186 uA
+     - 0.358 uA
+     - 0.142 uA
      - extracted core with the counter's gate netlist, idle bench, CI run
    * - Model against transistors, mid-scale code
      - 2 LSB
@@ -205,17 +205,17 @@ judged by ``signoff run signoff/balpix.toml`` in CI.
      - model against extracted core, model bench, CI run
    * - Best-fit INL of the model, 32 photocurrents, codes 16 to 250
      - 1 LSB
-     - 0.49 LSB
-     - 0.51 LSB
-     - 0.50 LSB
-     - 0.49 LSB (ss_cold)
+     - 0.71 LSB
+     - 0.74 LSB
+     - 0.82 LSB
+     - 0.18 LSB (ff_hot)
      - model, model bench, CI run
    * - Mid-scale code sigma, 30 samples (stretch)
      - 1 LSB at tt
-     - 1.05 LSB, missed
+     - 0.54 LSB
      -
      -
-     - -0.05 LSB
+     - 0.46 LSB
      - model fed each sample's reset level and trimmed trip point from the
        extracted core, spread bench, CI run
    * - Counter bench around the model
@@ -314,49 +314,50 @@ the transistors at the mid-scale photocurrent.
      - ss_cold
      - ff_hot
    * - reset_level
-     - 2.547 V
-     - 2.138 V
-     - 2.980 V
+     - 2.499 V
+     - 2.123 V
+     - 2.891 V
    * - reset_slope
-     - 45.7 mV
-     - 37.2 mV
-     - 56.7 mV
+     - 30.5 mV
+     - 26.0 mV
+     - 35.8 mV
    * - reset_current
-     - 25.3 nA
-     - 19.9 nA
-     - 32.9 nA
+     - 1.62 nA
+     - 1.19 nA
+     - 2.59 nA
    * - leak_current, leak_voltage
-     - 36.4 pA, 1.271 V
-     - 7.4 pA, 1.103 V
+     - 36.4 pA, 1.272 V
+     - 7.5 pA, 1.106 V
      - 162.3 pA, 1.510 V
    * - Vtrip, trim code 16
      - 771.4 mV
      - 844.2 mV
      - 686.9 mV
    * - C_D
-     - 63.88 fF
-     - 63.19 fF
-     - 64.69 fF
+     - 64.29 fF
+     - 63.57 fF
+     - 65.12 fF
    * - delay_fixed, delay_scale, delay_power
-     - 0, 31.7 ns, 0.304
-     - 0, 34.7 ns, 0.301
-     - 0, 29.4 ns, 0.234
+     - 0, 31.6 ns, 0.308
+     - 0, 34.5 ns, 0.307
+     - 0, 29.3 ns, 0.238
    * - Mid-scale photocurrent
-     - 7.93 nA
-     - 5.76 nA
-     - 9.97 nA
+     - 8.19 nA
+     - 6.07 nA
+     - 10.20 nA
    * - Code, model and transistors
      - 129, 129
      - 129, 129
      - 128, 129
    * - Best-fit INL, codes and before rounding
-     - 0.49, 0.13 LSB
-     - 0.51, 0.11 LSB
-     - 0.50, 0.15 LSB
+     - 0.71, 0.65 LSB
+     - 0.74, 0.73 LSB
+     - 0.82, 0.61 LSB
 
 The delay fit sets delay_fixed to its bound of 0 at every corner, so the delay
-is a pure power of the slope, within 6 ns of the runs. Rounding to whole
-codes sets most of the INL. The model's curve at each corner is in
+is a pure power of the slope, within 6 ns of the runs. The INL before
+rounding to whole codes is 0.61 to 0.73 LSB, so the model's own curve sets
+most of it. The model's curve at each corner is in
 doc/model_results.rst (``make model-curve``).
 
 The model and the transistors are compared on the whole pixel, while the
@@ -438,11 +439,11 @@ shifter are not drawn.
 Power
 -----
 
-A mid-scale conversion (code 130) at tt draws 8.75 uW from both supplies,
-7.15 uW of it analog (comparator, mirror, reference branch) and 1.60 uW logic.
+A mid-scale conversion (code 133) at tt draws 8.74 uW from both supplies,
+7.15 uW of it analog (comparator, mirror, reference branch) and 1.59 uW logic.
 After the trip the comparator and the reference branch are off and no logic
-cell toggles, so the pixel draws 0.314 uA at ff_hot with the clock still
-running into the clock gate: 0.0005 uA from vdda and 0.3135 uA from vddd,
+cell toggles, so the pixel draws 0.358 uA at ff_hot with the clock still
+running into the clock gate: 0.0005 uA from vdda and 0.3574 uA from vddd,
 almost all of it the leakage of the nine flip-flops.
 
 Changes from the published 0.35 um pixel
@@ -487,7 +488,7 @@ thresholds, bias current, supply and temperature.
      - a latch and a power-down of the comparator (section Digital pixel)
      - a reset-dominant 3.3 V latch that clamps both stages, pulls the bias
        line up and opens the reference branch
-     - After the trip the pixel draws 0.314 uA at ff_hot.
+     - After the trip the pixel draws 0.358 uA at ff_hot.
    * - Counter
      - 8 D flip-flops of the foundry's library as a ripple counter
      - a ripple counter of nine sg13g2_dfrbp_1 behind a static clock gate,
@@ -555,8 +556,9 @@ come from a core run under the 30 nA test current.
      - 0.254 LSB
 
 The pixel is limited by shot noise at every code. The comparator adds
-0.017 LSB at code 232 at tt. These figures come from ``signoff sim
-signoff/balpix.toml noise`` on the extracted core at each corner.
+0.017 LSB at code 232 at tt. These figures come from the noise bench of the
+CI run named at the end of this datasheet, on the extracted core at each
+corner.
 
 Column mode
 -----------
@@ -597,15 +599,18 @@ the frame must start without a longer first reset.
 vdda must enter each column's rail at both ends. The first reset after
 power-up, or after a pause in which the held nodes have leaked toward vdda,
 must last at least 3.5 us, or the first frame must be discarded: from held
-nodes and lines at vdda the lines settle within 0.5 mV in 2.88 us (tt), 2.91 us (ss_cold) and 2.89 us
-(column_bias's own row on its extraction with a 64-pixel gate load).
+nodes and lines at vdda the lines settle within 0.5 mV in 2.88 us (tt),
+2.91 us (ss_cold) and 2.89 us (ff_hot), from column_bias's own bench on its
+extraction with a 64-pixel gate load.
 
-Figures of the clean-clone CI run at commit fd66a8b (signoff/column.toml),
+Figures of the clean-clone CI run at commit 849b21c (signoff/column.toml),
 core_col and column_bias extracted. The column bench draws three whole
 pixel_col at the middle of the column, the far end from both rail feeds, and
 loads the rail and lines with the other 61 pixels in four groups of
 transistors. The rail is 2 um of Metal2 with a temperature coefficient of
-0.29 %/K.
+0.29 %/K. The bench's counters are the RTL in d_cosim counting a digital
+10 MHz clock, and the power and idle benches use the counter's gate netlist
+with a clock line.
 
 .. list-table::
    :header-rows: 1
@@ -642,9 +647,9 @@ transistors. The rail is 2 um of Metal2 with a temperature coefficient of
      - 1.48 mV
    * - Crosstalk of bright against dark neighbours
      - 0.5 mV
+     - 0.011 mV
+     - 0.013 mV
      - 0.012 mV
-     - 0.011 mV
-     - 0.011 mV
    * - Held vbp droop over 25.5 us, codes 0 and 31
      - 0.3 mV at ff_hot
      - 0.15 mV
@@ -698,16 +703,11 @@ real photodiode's dark current, and I_D in every formula includes it. The
 level shifter is a schematic with a wire estimate. Dark-current compensation
 and per-pixel trim storage are outside this IP.
 
-The sections from Specification to Power and Changes carry the figures of
-the CI run at commit ac18a49, with the 0.3/0.45 um reset device and a 200 ns
-reset. The reset device is now 1.2/0.45 um and the reset 1.2 us, and the CI
-run at commit fd66a8b, whose figures the README's tables carry, moved some
-of them: the conversion error is 1.10, 1.56 and 0.64 LSB at tt, ss_cold and
-ff_hot, the model's INL 0.71, 0.74 and 0.82 LSB, the power 8.74 uW at tt,
-the idle current 0.358 uA at code 255, V_PD0 at 8 nA 2.430, 2.064 and
-2.806 V, and the bias recovers inside the reset. The sections Operation,
-Temporal noise and Column mode give the present design. The sweeps come from
-the commits named in their result files. The lag sweep ran on the sources
+The figures of the sections from Specification to Column mode come from the
+clean-clone CI run at commit 849b21c, with the 1.2/0.45 um reset device and
+a 1.2 us reset, unless a row names another run. The sweeps come from the
+commits named in their result files, some of them with the earlier
+0.3/0.45 um reset device and a 200 ns reset. The lag sweep ran on the sources
 committed as d065695, before that commit, so its files name 68adc12 with
 uncommitted changes. The plots are made
 by ``make plots`` (doc/plot_datasheet.py) from doc/data, whose files name the

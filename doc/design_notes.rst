@@ -470,9 +470,12 @@ clock line, sensed by each counter's d_cosim bridge, forced steps of a few
 picoseconds. Clock edges of 5 ns cut the steps by 13 % and a smooth clock
 waveform added steps. The power and idle decks now run through
 benches/column_supply.py on the netlist with its parallel fingers joined
-(7.4 and 7.8 minutes, 7.7492 uW and 0.38563 uA against 7.7493 uW and 0.38583
+(7.4 and 7.8 minutes on a core of their own and 13.0 and 13.9 under CI's
+load, 7.7492 uW and 0.38563 uA against 7.7493 uW and 0.38583
 uA before), and the column bench's counters count a digital 10 MHz clock in
 their d_cosim model while the clock line stays low. The column bench at
 ss_cold then took 5.4 minutes, and its figures moved by at most 0.002 mV and
 0.0013 LSB, except the crosstalk (0.0114 to 0.0133 mV). The pixel's own
 benches keep the analog clock into the counter.
+The CI run at 849b21c took 25.2 minutes, with the column bench at 9.8
+minutes at ss_cold under that load.

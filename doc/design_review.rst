@@ -247,7 +247,7 @@ Findings on the reset device, the noise estimate and the column mode
        is trimmed out, and vdda enters the rail at both ends (D5).
      - column bench with the rail's resistance: the middle pixel's drop when
        the sample ends and the crosstalk of bright against dark neighbours.
-     - covered in CI, met: the middle pixel's drop is 1.48 to 1.50 mV when the sample ends, the same each frame within 0.03 mV, and the crosstalk 0.011 to 0.012 mV
+     - covered in CI, met: the middle pixel's drop is 1.48 to 1.50 mV when the sample ends, the same each frame within 0.03 mV, and the crosstalk 0.011 to 0.013 mV
 
 Findings on the column's second cut
 -----------------------------------

@@ -19,7 +19,7 @@ The comparator is the simplified design of the published 0.35 um digital pixel, 
 
 ## Results
 
-Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit fd66a8b), unless the row names another run. The run (make test 2004 s) ended SIGNOFF PASS for every configuration but the column's, which ended SIGNOFF OPEN with only its held-vbp step row, on signoff/pending, missed. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
+Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit 849b21c), unless the row names another run. The run (make test 1514 s) ended SIGNOFF PASS for every configuration but the column's, which ended SIGNOFF OPEN with only its held-vbp step row, on signoff/pending, missed. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure comes from the last clean-clone CI run (`signoff run` on each confi
 | Trip-point sigma before trim, 30 samples | printed | 3.91 mV | 3.89 mV | 3.93 mV | extracted core | printed |
 | Comparator DC gain, least over 32 codes | at least 1000 V/V | 6047 V/V | 6891 V/V | 4594 V/V | extracted core | met |
 | Trip-point shift with the 3.3 V supply, code 16 | 40 mV/V | 1.0 mV/V | 1.4 mV/V | 0.8 mV/V | extracted core | met |
-| Mean power, mid-scale conversion | 25 uW at tt | 8.74 uW (7.15 analog, 1.60 logic), code 130 | | | extracted core, gate-level counter | met |
+| Mean power, mid-scale conversion | 25 uW at tt | 8.74 uW (7.15 analog, 1.59 logic), code 133 | | | extracted core, gate-level counter | met |
 | Current after the trip, clock running | 0.5 uA at ff_hot | | | 0.358 uA (0.0005 vdda, 0.3574 vddd), code 255 | extracted core, gate-level counter | met |
 | Model against transistors, mid-scale code | 2 LSB | 0 LSB (129, 129) | 0 LSB (129, 129) | 1 LSB (128, 129) | model against extracted core | met |
 | Model best-fit INL, 32 photocurrents, codes 16 to 250 | 1 LSB | 0.71 LSB | 0.74 LSB | 0.82 LSB | model | met |
@@ -75,7 +75,7 @@ On a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
     make run     # Python environment, counter views, layouts, one whole-pixel conversion at typical
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run). It runs the pixel's and the column's configurations side by side and the drawn blocks' one after another, and its last run on a clean clone (commit fd66a8b) took 33.4 minutes (2004 s) on 8 cores and ended SIGNOFF PASS for every configuration but the column's (SIGNOFF OPEN, section Open items). Longer runs, outside CI, record their results in doc/:
+`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run). It runs the pixel's and the column's configurations side by side and the drawn blocks' one after another, and its last run on a clean clone (commit 849b21c) took 25.2 minutes (1514 s) on 8 cores and ended SIGNOFF PASS for every configuration but the column's (SIGNOFF OPEN, section Open items). Longer runs, outside CI, record their results in doc/:
 
 | Target | Result | Time on 2 cores |
 |---|---|---|
@@ -178,11 +178,11 @@ The column's rows are in signoff/column.toml, which CI runs with the other confi
 | Held vbp 200 ns after rst falls less the line before | 1 mV | 1.18 mV | 0.74 mV | 1.87 mV | missed at tt and ff_hot, pending |
 | Held trip less sampling trip, same slow ramp (stretch) | 2 mV | 0.64 mV | 1.11 mV | 0.57 mV | met |
 | vdda drop at the middle of the column when the sample ends | 2 mV | 1.50 mV | 1.48 mV | 1.48 mV | met |
-| Crosstalk, dim pixel's trip with bright against dark neighbours | 0.5 mV | 0.012 mV | 0.011 mV | 0.011 mV | met |
+| Crosstalk, dim pixel's trip with bright against dark neighbours | 0.5 mV | 0.011 mV | 0.013 mV | 0.012 mV | met |
 | Held vbp droop over a 25.5 us hold, codes 0 and 31 | 0.3 mV at ff_hot | 0.15 mV | 0.12 mV | 0.24 mV | met |
 | Held vcp drift over the same hold | 20 mV | 2.3 mV | 1.9 mV | 2.8 mV | met |
 | Trip-point sigma after trim, a pixel at the middle, 30 samples, codes found at tt on the held trip | 3 mV (stretch 1.5 mV) | 0.75 mV | 0.81 mV | 0.99 mV | met |
-| Trip-point sigma at code 16, same samples | printed | UN0.75 mV | UN0.81 mV | UN0.99 mV | printed |
+| Trip-point sigma at code 16, same samples | printed | 5.20 mV | 5.20 mV | 5.21 mV | printed |
 | Mean power a pixel, mid-scale conversion, with 1/64 of the column | 25 uW at tt (stretch 7.5 uW) | 7.75 uW | | | met, stretch missed |
 | The column's share of that power, reference included | 0.5 uW at tt | 0.21 uW | | | met |
 | Current a pixel after the trip, with 1/64 of the column's hold current | 0.5 uA at ff_hot (stretch 0.35 uA) | | | 0.386 uA | met, stretch missed |
@@ -208,4 +208,4 @@ The column's rail must stay under 130 Ohm end to end (fed at both ends) for the 
 
 ## Open items
 
-signoff/pending, which CI prints, holds one row: the column's held vbp step, missed at tt and ff_hot after four recorded attempts (section Column mode). The V_PD0 spread of the widened reset device is 7.08 mV sigma over 30 samples at tt against the 7 mV target (a stretch row, printed), while the mid-scale code spread it sets is 0.54 LSB against 1 LSB. That run took 33.4 minutes on 8 cores, over the 30-minute target: the column's power and idle decks each run over 25 minutes on the extracted column_bias, whose 540 single fingers they simulate as drawn, and the column bench took up to 22 minutes a corner (ss_cold) under CI's load.
+signoff/pending, which CI prints, holds one row: the column's held vbp step, missed at tt and ff_hot after four recorded attempts (section Column mode). The V_PD0 spread of the widened reset device is 7.08 mV sigma over 30 samples at tt against the 7 mV target (a stretch row, printed), while the mid-scale code spread it sets is 0.54 LSB against 1 LSB. The run took 25.2 minutes on 8 cores. Under its load, ten sign-off jobs on 8 cores, the column bench took 4.2, 9.8 and 2.7 minutes at tt, ss_cold and ff_hot, and the column's power and idle decks 13.0 and 13.9 minutes, over the 10 minutes a corner that the column's benches should keep. On a core of their own the two decks take 7.4 and 7.8 minutes and the column bench at ss_cold 5.4 minutes; most of their time goes into the counter's gate netlist at every clock edge.
