@@ -478,4 +478,9 @@ ss_cold then took 5.4 minutes, and its figures moved by at most 0.002 mV and
 0.0013 LSB, except the crosstalk (0.0114 to 0.0133 mV). The pixel's own
 benches keep the analog clock into the counter.
 The CI run at 849b21c took 25.2 minutes, with the column bench at 9.8
-minutes at ss_cold under that load.
+minutes at ss_cold under that load. The power and idle decks still take
+longer than 10 minutes under CI's load, where ten sign-off jobs and the
+benches' own workers share 8 cores. Their time goes into the counter's gate
+netlist at every clock edge, which they must keep for the logic's power and
+leakage. The power deck with cshunt in place of trtol=1 stopped with a time
+step too small at tt.
