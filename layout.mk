@@ -24,10 +24,14 @@ layout-png: build/layout/core.gds
 
 build/layout/pd_reset.gds build/layout/comparator.gds build/layout/stop_latch.gds: layout/draw.tcl
 
+# Dark-current source
+build/layout/dark_source.gds: layout/draw.tcl
+
 # Column-mode cells. trim_mirror is drawn by the bias_mirror script from its
 # own array map, chosen by CELL.
 .PHONY: layout-column
-layout-column: build/layout/trim_mirror.gds build/layout/column_bias.gds build/layout/core_col.gds
+layout-column: build/layout/trim_mirror.gds build/layout/column_bias.gds build/layout/dark_source.gds \
+	build/layout/core_col.gds
 
 build/layout/trim_mirror.gds: layout/bias_mirror.tcl
 	mkdir -p build/layout
@@ -38,7 +42,7 @@ build/layout/trim_mirror.gds: layout/bias_mirror.tcl
 build/layout/column_bias.gds: layout/draw.tcl
 
 # core_col is drawn by the core script, chosen by CELL
-build/layout/core_col.gds: layout/core.tcl build/layout/trim_mirror.gds \
+build/layout/core_col.gds: layout/core.tcl build/layout/trim_mirror.gds build/layout/dark_source.gds \
 		build/layout/pd_reset.gds build/layout/comparator.gds build/layout/stop_latch.gds
 	cd build/layout && CELL=core_col magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
 		< /dev/null > core_col.log 2>&1 || { tail -30 core_col.log; exit 1; }

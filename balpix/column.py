@@ -479,6 +479,11 @@ def column_wires(places, wire):
     return "\n".join(lines)
 
 
+def dark_off(place):
+    """vdk and vddk of a pixel at place, both on its rail, so that its dark source is off."""
+    return f"rail{place} rail{place}"
+
+
 def trim_resistors(name, code):
     return "\n".join(f"rt{bit}_{name} {'high' if value else '0'} trim{bit}_{name} 1k"
                      for bit, value in zip((4, 3, 2, 1, 0), trim_bits(code)))
@@ -536,7 +541,7 @@ def column_deck(corner, header_text, pixels, groups, frames, pixel_file, counter
 xd_{name} 0 pd_{name} dantenna w=8u l=8u
 iph_{name} pd_{name} 0 {_light(pixel, opened, reset_length, end)}
 {trim_resistors(name, pixel.trim_code)}
-x{name} rail{place} vddd 0 pd_{name} rst rst_n clk vbpc{place} vcpc{place}
+x{name} rail{place} vddd 0 pd_{name} rst rst_n clk vbpc{place} vcpc{place} {dark_off(place)}
 + trim4_{name} trim3_{name} trim2_{name} trim1_{name} trim0_{name}
 + {' '.join(f'q{bit}_{name}' for bit in range(8))} done_{name} pixel_col_{index}""")
 
@@ -618,7 +623,7 @@ xd_{name} 0 pd_{name} dantenna w=8u l=8u
 {inputs(name)}
 rin_{name} in_{name} pd_{name} 1k
 {trim_resistors(name, pixel.trim_code)}
-x{name} pd_{name} 0 latch {smp} vbpc{place} vcpc{place}
+x{name} pd_{name} 0 latch {smp} vbpc{place} vcpc{place} {dark_off(place)}
 + trim4_{name} trim3_{name} trim2_{name} trim1_{name} trim0_{name} done_{name} rail{place} 0 core_col""")
     return "\n".join(parts)
 

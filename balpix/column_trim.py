@@ -77,7 +77,7 @@ vsmp smpsrc 0 {vdd}
 rsmp smpsrc smp 1k
 rcsmp smpsrc csmp 1k
 {_column(header_text, bias_path)}
-xcore vin rst_pd rst_latch smp vbpc{PLACE} vcpc{PLACE} trim4 trim3 trim2 trim1 trim0 done rail{PLACE} 0 core_col"""
+xcore vin rst_pd rst_latch smp vbpc{PLACE} vcpc{PLACE} rail{PLACE} rail{PLACE} trim4 trim3 trim2 trim1 trim0 done rail{PLACE} 0 core_col"""
     return trip_deck(header, netlist, vdd, codes, prefix,
                      reference=COLUMN_REFERENCE.format(vdd=vdd), pixel=pixel,
                      title="column trip point sweeps")
@@ -176,7 +176,7 @@ rrstlatch high rst_latch 1k
 vin vsrc 0 {pwl(vin)}
 rin vsrc vin 1k
 {_column(header_text, bias_path)}
-xcore vin rst_pd rst_latch smp vbpc{PLACE} vcpc{PLACE} trim4 trim3 trim2 trim1 trim0 done rail{PLACE} 0 core_col
+xcore vin rst_pd rst_latch smp vbpc{PLACE} vcpc{PLACE} rail{PLACE} rail{PLACE} trim4 trim3 trim2 trim1 trim0 done rail{PLACE} 0 core_col
 .control
 set wr_singlescale
 save v(xcore.out) v(vin) v(done)

@@ -48,8 +48,8 @@ cwb vbpc 0 0.36p
 cwc vcpc 0 0.36p
 
 * two pixels on the lines, each done loaded by its level shifter
-xcode0 pd0 rst_pd rst_latch smp vbpc vcpc trim4_0 trim3_0 trim2_0 trim1_0 trim0_0 done0 vdda 0 core_col
-xcode31 pd31 rst_pd rst_latch smp vbpc vcpc trim4_31 trim3_31 trim2_31 trim1_31 trim0_31 done31 vdda 0 core_col
+xcode0 pd0 rst_pd rst_latch smp vbpc vcpc vdda vdda trim4_0 trim3_0 trim2_0 trim1_0 trim0_0 done0 vdda 0 core_col
+xcode31 pd31 rst_pd rst_latch smp vbpc vcpc vdda vdda trim4_31 trim3_31 trim2_31 trim1_31 trim0_31 done31 vdda 0 core_col
 xshift0 done0 stop0 vdda vddd 0 level_shifter
 xshift31 done31 stop31 vdda vddd 0 level_shifter
 

@@ -55,7 +55,7 @@ xcolumn iref csmp vbpc vcpc vddcol 0 column_bias
 cwb vbpc 0 1p
 cwc vcpc 0 1p
 
-xpix vdda vddd 0 pd rst rst_n clk vbpc vcpc trim4 trim3 trim2 trim1 trim0
+xpix vdda vddd 0 pd rst rst_n clk vbpc vcpc vdda vdda trim4 trim3 trim2 trim1 trim0
 + q0 q1 q2 q3 q4 q5 q6 q7 done pixel_col
 
 .control

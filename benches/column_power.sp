@@ -66,7 +66,7 @@ xloadc2 vddcol heldc vddcol vddcol sg13_hv_pmos w=63u l=1u ng=63
 cwb vbpc 0 1p
 cwc vcpc 0 1p
 
-xpix vdda vddd 0 pd rst rst_n clk vbpc vcpc trim4 trim3 trim2 trim1 trim0
+xpix vdda vddd 0 pd rst rst_n clk vbpc vcpc vdda vdda trim4 trim3 trim2 trim1 trim0
 + q0 q1 q2 q3 q4 q5 q6 q7 done pixel_col
 
 .control

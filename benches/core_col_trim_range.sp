@@ -43,8 +43,9 @@ rt2 trimsrc trim2 1k
 rt1 trimsrc trim1 1k
 rt0 trimsrc trim0 1k
 
-* core_col with the latch as the comparator's load
-xcore vin rst_pd rst_latch smp vbpc vcpc trim4 trim3 trim2 trim1 trim0 done vdda 0 core_col
+* core_col with the latch as the comparator's load, and the dark source off
+* with vdk and vddk on vdda
+xcore vin rst_pd rst_latch smp vbpc vcpc vdda vdda trim4 trim3 trim2 trim1 trim0 done vdda 0 core_col
 
 .control
 set num_threads=1

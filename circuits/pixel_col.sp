@@ -1,8 +1,8 @@
 * pixel_col
 * The leaf cells and core_col come from the sign-off netlist or an include of the bench.
-.subckt pixel_col vdda vddd vss pd rst rst_n clk vbpc vcpc trim4 trim3 trim2 trim1 trim0
+.subckt pixel_col vdda vddd vss pd rst rst_n clk vbpc vcpc vdk vddk trim4 trim3 trim2 trim1 trim0
 + q0 q1 q2 q3 q4 q5 q6 q7 done
-xcore pd rst rst rst vbpc vcpc trim4 trim3 trim2 trim1 trim0 done vdda vss core_col
+xcore pd rst rst rst vbpc vcpc vdk vddk trim4 trim3 trim2 trim1 trim0 done vdda vss core_col
 xshift done stop vdda vddd vss level_shifter
 xcount clk rst_n stop q0 q1 q2 q3 q4 q5 q6 q7 vddd vss counter
 

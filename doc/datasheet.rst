@@ -693,6 +693,40 @@ at tt, ss_cold and ff_hot. Each pixel's held trip sits 733.7 mV (code 0),
    * - Pixel with its share of column_bias
      - 2042 um2 of core area, against core's 2385 um2
 
+Dark-current compensation
+-------------------------
+
+Compensation is a column mode of its own, not yet complete. dark_ref at the
+column's foot holds a shielded reference photodiode, the pixel's own 8 x 8 um
+junction, at vdda / 2 with a PMOS on vddk and drives that PMOS's gate, vdk.
+Each pixel's dark_source, a matched PMOS from vddk into pd in its own n-well,
+copies the reference's current. At vdda / 2 one copy is 0.978 to 0.994 of
+a pixel diode's leakage over the corners, so the net current on pd is the
+photocurrent and 0.6 to 2.2 % of the dark current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Supply
+     - Function
+   * - vdk (pixel_col, dark_ref)
+     - vddk
+     - Gate line of the dark sources, driven by dark_ref. Tie it to vddk to
+       turn compensation off.
+   * - vddk (pixel_col, dark_ref)
+     - own line
+     - Source and n-well of every dark source, fed from vdda at the column's
+       foot. It carries only picoamps, so it has no drop along the column.
+
+dark_ref draws 0.35 to 0.68 uA with its resistor tap, and its loop settles
+within 5 mV 2.2 ms (ff_hot) to 13.1 ms (ss_cold) after a supply ramp, so
+discard the frames of the first 15 ms after power-up when compensation is
+on. The column's conversion with compensation on, the image lag it adds and
+the reset length it needs are not simulated yet. What compensation cannot
+remove is the pixel-to-pixel spread of real dark current, which the bench
+photodiode model does not hold.
+
 Limits of these figures
 -----------------------
 
@@ -700,8 +734,9 @@ The temporal noise is an estimate from .noise, not a simulation of the clocked
 converter (section Temporal noise). The bench photodiode's leakage is the kit model's soft
 breakdown term (about 119 pA at 1.5 V and 27 C, 440 pA at 85 C), far above a
 real photodiode's dark current, and I_D in every formula includes it. The
-level shifter is a schematic with a wire estimate. Dark-current compensation
-and per-pixel trim storage are outside this IP.
+level shifter is a schematic with a wire estimate. Per-pixel trim storage is
+outside this IP. Dark-current compensation is being added as a column mode
+(section Dark-current compensation).
 
 The figures of the sections from Specification to Column mode come from the
 clean-clone CI run at commit 849b21c, with the 1.2/0.45 um reset device and

@@ -484,3 +484,45 @@ benches' own workers share 8 cores. Their time goes into the counter's gate
 netlist at every clock edge, which they must keep for the logic's power and
 leakage. The power deck with cshunt in place of trtol=1 stopped with a time
 step too small at tt.
+
+dark_ref's cathode ran to the rail at start-up
+----------------------------------------------
+
+From a supply ramp with the cathode at vss, dark_ref's supplying PMOS is
+fully on and drove the cathode to the rail, and only the reference diode's
+leakage brought it back, over 150 ms at ss_cold. A 2/6 um cascode between
+the supplying PMOS and the cathode caps the charging current at about
+35 nA, and a pull-up on the amplifier's other output lets vdk rise on
+microamps once the cathode passes the tap. The cathode now settles within
+5 mV in 4.6, 13.4 and 2.0 ms at tt, ss_cold and ff_hot. Weaker cascodes
+(3 to 17 nA) settled in 7.5 to 11.6 ms at ss_cold, but their operating
+point did not converge at one or more corners.
+
+A sigma/mean row written in percent
+-----------------------------------
+
+signoff computes the sigma/mean statistic as a fraction. dark_source's
+spread row first carried a limit of 4, meant as 4 %, which any spread would
+have met. Its limit is 0.04 of the mean.
+
+dark_source's pd wire coupled to rst_pd
+---------------------------------------
+
+The first route of dark_source's pd in core_col ran on Metal2 along
+pd_reset and coupled 0.30 fF to rst_pd, which would move V_PD0 by about
+14 mV when reset opens (an estimate, not simulated). The wire now runs down
+the free channel beside the trim array and joins pd's existing wire from
+above, with 0.077 fF to rst_pd. The lines vdk and vddk run on Metal4 beside
+the vdda strap, where they cross no wire of the comparator or the latch;
+core_col grew by 1.15 um in width to 1980.5 um2.
+
+dark_ref's operating point needs a hint
+---------------------------------------
+
+With the supplying PMOS at 2/6 um, the size of dark_source, the set-point
+deck's operating point failed at tt and fell back to a transient that left
+the cathode 1.5 V off, and the loop deck's failed at ff_hot. Both decks now
+start the cathode at vdda / 2 and vdk 0.45 V (set point) and 0.40 V (loop)
+below vdda with .nodeset. The loop deck converged at ff_hot only with
+0.40 V, not with 0.35 or 0.50 V. A wrong operating point shows as a set
+point far off or a loop without a crossing, both of which fail their rows.

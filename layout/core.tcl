@@ -22,7 +22,7 @@ proc path {layer width points} {
 
 # Drop a via centred at x y with a 0.32 um pad on the metal below and above
 proc via {cut x y} {
-    array set pads {via1 {metal1 metal2} via2 {metal2 metal3}}
+    array set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
     foreach layer $pads($cut) {
         rect $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     }
@@ -57,14 +57,15 @@ proc tag {name layer box {port 0}} {
 }
 
 # Pick the cell from CELL. core_col takes trim_mirror, with the column
-# lines and smp in place of iref, and is otherwise drawn as core.
+# lines and smp in place of iref, adds dark_source with its vdk and vddk
+# lines, and is otherwise drawn as core.
 set cell [expr {[info exists env(CELL)] ? $env(CELL) : "core"}]
 if {$cell eq "core"} {
     set mirror bias_mirror
     set mirror_ports {iref trim4 trim3 trim2 trim1 trim0}
 } elseif {$cell eq "core_col"} {
     set mirror trim_mirror
-    set mirror_ports {smp vbpc vcpc trim4 trim3 trim2 trim1 trim0}
+    set mirror_ports {smp vbpc vcpc vdk vddk trim4 trim3 trim2 trim1 trim0}
 } else {
     error "no floorplan for cell $cell"
 }
@@ -80,7 +81,7 @@ cellname delete (UNNAMED)
 # because trim_mirror brings them out short of its wider array and so
 # leaves room for the comparator under the array.
 set channel 1.9
-place xbias $mirror 0 0 0
+lassign [place xbias $mirror 0 0 0] - - mirror_right
 lassign [pin xbias x1] - - bias_right
 lassign [place xcomp comparator 0 [expr {$bias_right + $channel}] 0] comp_left - comp_right comp_top
 
@@ -91,7 +92,7 @@ lassign [place xcomp comparator 0 [expr {$bias_right + $channel}] 0] comp_left -
 set latch_gap 0.2
 set latch_bottom [expr {$comp_top + $latch_gap}]
 place xreset pd_reset 180 [expr {$comp_left + 1.0}] $comp_top
-lassign [place xlatch stop_latch 180 0 $latch_bottom] - - latch_width
+lassign [place xlatch stop_latch 180 0 $latch_bottom] - - latch_width latch_top
 select cell xlatch
 move e [format %.3fum [expr {$comp_right - $latch_width}]]
 select clear
@@ -187,16 +188,74 @@ lassign [pin xbias vdda] - rail_bottom - rail_top
 set strap_left [expr {$comp_right + 0.3}]
 set strap_right [expr {$comp_right + 1.1}]
 set core_right [expr {$pdn_column + 0.3}]
+
+# Widen core_col for the vddk and vdk lines right of the pdn riser, where
+# they cross none of the comparator's or latch's wires
+if {$cell eq "core_col"} {
+    set line_width 0.3
+    set vddk_line [expr {$core_right + 0.15}]
+    set vdk_line [expr {$vddk_line + 0.6}]
+    set core_right [expr {$vdk_line + 0.4}]
+}
+
 rect metal1 $comp_right $vdda_bottom $strap_left $latch_vdda_top
 rect metal1 $strap_left $vdda_bottom $strap_right $rail_top
 rect metal1 $bias_right $rail_bottom $core_right $rail_top
+
+if {$cell eq "core_col"} {
+    # Place dark_source above the latch, mirrored so that its pd pin faces
+    # the channel beside the mirror. 2.3 um from the mirror's outline keeps
+    # the vddk well 1.8 um from the mirror's vdda well (NW.b1).
+    set dark_x [expr {$mirror_right + 2.3}]
+    set dark_y [expr {$latch_top + 1.05}]
+    lassign [place xdark dark_source h $dark_x $dark_y] - - - dark_top
+
+    # Run pd down the channel and under the pdn track on Metal2, then over
+    # the top of pd_reset to its pd pin. The run keeps 1.5 um from rst_pd,
+    # whose edge would otherwise couple into pd as reset opens.
+    set dark_column [expr {$mirror_right + 0.8}]
+    set dark_track [expr {$py(xreset.pd) + 1.3}]
+    set dark_drop [expr {$px(xreset.pd) - 1.0}]
+    lassign [mid xdark pd] x y
+    path metal2 0.32 [list $x $y $dark_column $y $dark_column $dark_track \
+                           $dark_drop $dark_track $dark_drop $py(xreset.pd)]
+
+    # Take vddk off the Metal1 pin and across the vdda strap on Metal2
+    lassign [pin xdark vddk] - vddk_bottom vddk_right vddk_top
+    set y [expr {($vddk_bottom + $vddk_top) / 2.0}]
+    set x [expr {$vddk_right + 0.35}]
+    rect metal1 [expr {$vddk_right - 0.2}] [expr {$y - 0.16}] $x [expr {$y + 0.16}]
+    via via1 $x $y
+    path metal2 0.32 [list $x $y $vddk_line $y]
+    set drops [list $vddk_line $y]
+
+    # Lift vdk over the cell to its own track
+    set vdk_track [expr {$dark_top + 0.45}]
+    lassign [mid xdark vdk] x y
+    path metal2 0.32 [list $x $y $x $vdk_track $vdk_line $vdk_track]
+    lappend drops $vdk_line $vdk_track
+
+    # Drop each line's via stack, with a Metal3 pad for the minimum area
+    foreach {x y} $drops {
+        via via2 $x $y
+        via via3 $x $y
+        rect metal3 [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
+    }
+    foreach name {vddk vdk} x [list $vddk_line $vdk_line] {
+        set box($name) [list [expr {$x - $line_width / 2.0}] 0 [expr {$x + $line_width / 2.0}] $rail_top]
+    }
+}
 
 # Label the ports in the schematic's order, each on its block's pin
 tag pd metal2 [pin xreset pd] 1
 tag rst_pd metal2 [pin xreset rst] 1
 tag rst_latch metal2 [pin xlatch rst] 1
 foreach name $mirror_ports {
-    tag $name metal2 [pin xbias $name] 1
+    if {$name in {vdk vddk}} {
+        tag $name metal4 $box($name) 1
+    } else {
+        tag $name metal2 [pin xbias $name] 1
+    }
 }
 tag done metal2 [pin xlatch done] 1
 tag vdda metal1 [list $bias_right $rail_bottom $core_right $rail_top] 1

@@ -227,7 +227,7 @@ def test_deck_lights_and_trips_each_frame():
     assert "pwl(0 4e-09 2.2e-06 4e-09 2.201e-06 0 3.2e-06 0 3.201e-06 5e-09)" in light
     trips = next(line for line in deck.splitlines() if line.startswith("vpdn1"))
     assert "pwl(0 0 2.4e-06 0 2.401e-06 3.3 3.202e-06 3.3 3.203e-06 0)" in trips
-    assert "xdim rail32 vddd 0 pd_dim rst rst_n clk vbpc32 vcpc32" in deck
+    assert "xdim rail32 vddd 0 pd_dim rst rst_n clk vbpc32 vcpc32 rail32 rail32\n" in deck
     assert "xbias iref csmp vbpc0 vcpc0 supply_bias 0 column_bias" in deck
     assert "xload1 rst pdn1 vbpc8 vcpc8 rail8 0 column_load_15" in deck
 
@@ -261,7 +261,7 @@ def test_held_trip_deck_holds_only_when_asked():
                                             if line.startswith("vsmp"))
     ramp = next(line for line in held.splitlines() if line.startswith("vin_low"))
     assert "pwl(0 0.78 5e-07 0.78 6.5e-06 0.768)" in ramp
-    assert "xdim pd_dim 0 latch smp vbpc32 vcpc32" in held
+    assert "xdim pd_dim 0 latch smp vbpc32 vcpc32 rail32 rail32\n" in held
 
 
 def test_deck_refuses_two_pixels_in_one_place():

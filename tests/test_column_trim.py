@@ -97,7 +97,7 @@ def test_deck_wiring_and_code_bits():
     assert "vsmp smpsrc 0 3.0" in lines and "rcsmp smpsrc csmp 1k" in lines
     assert "vrstlatch rlsrc 0 3.0" in lines and "vrstpd rpsrc 0 0" in lines
     assert "xcolumn iref csmp vbpc0 vcpc0 rail0 0 column_bias_schematic" in lines
-    assert ("xcore vin rst_pd rst_latch smp vbpc32 vcpc32 trim4 trim3 trim2 trim1 trim0 done "
+    assert ("xcore vin rst_pd rst_latch smp vbpc32 vcpc32 rail32 rail32 trim4 trim3 trim2 trim1 trim0 done "
             "rail32 0 core_col" in lines)
     assert "iin rd 0 1u" in lines
     assert "wrdata search_19_0.txt v(xcore.out) v(done) source" in lines

@@ -64,7 +64,7 @@ Other figures of the CI runs, all on the extracted core:
 
 The conversion bench splits each run's error into rounding, delay and reading parts. The worst run at every corner is code 232 at trim code 0, where the comparator's delay adds 0.7 to 1.0 LSB, and the design notes itemize it (Conversion error budget).
 
-The conversion bench reads each run's own V_PD0, Vtrip and C_D at its corner. I_D is the whole current that discharges pd: the photocurrent plus the dark current of the bench photodiode (the kit's 8 x 8 um dantenna leaks about 119 pA at 27 C and 440 pA at 85 C), which the bench measures against pd's voltage and averages along each run. Against the photocurrent alone the error is much larger (error_photocurrent_lsb). Dark-current compensation is outside this IP.
+The conversion bench reads each run's own V_PD0, Vtrip and C_D at its corner. I_D is the whole current that discharges pd: the photocurrent plus the dark current of the bench photodiode (the kit's 8 x 8 um dantenna leaks about 119 pA at 27 C and 440 pA at 85 C), which the bench measures against pd's voltage and averages along each run. Against the photocurrent alone the error is much larger (error_photocurrent_lsb). The pixel has no dark-current compensation; the column's compensation is in section Dark-current compensation.
 
 The blocks' shortest benches were also run at the crossings of the ranges (doc/crossings.rst), and a stop stepped across the synchronizer's sampling edge gives only n or n + 1 (doc/stop_edge.rst).
 
@@ -107,8 +107,10 @@ The project needs these tools on the machine: ngspice 45 with the kit's OSDI mod
 | pixel | circuits/pixel.sp | vdda vddd vss pd rst rst_n clk iref trim4..trim0 q0..q7 done |
 | trim_mirror | circuits/trim_mirror.sp, layout/bias_mirror.tcl (CELL=trim_mirror) | vbpc vcpc smp trim4 trim3 trim2 trim1 trim0 pdn x1 vbp vcp vdda vss |
 | column_bias | circuits/column_bias.sp, layout/column_bias.tcl | iref csmp vbpc vcpc vdda vss |
-| core_col | circuits/core_col.sp, layout/core.tcl (CELL=core_col) | pd rst_pd rst_latch smp vbpc vcpc trim4..trim0 done vdda vss |
-| pixel_col | circuits/pixel_col.sp | vdda vddd vss pd rst rst_n clk vbpc vcpc trim4..trim0 q0..q7 done |
+| core_col | circuits/core_col.sp, layout/core.tcl (CELL=core_col) | pd rst_pd rst_latch smp vbpc vcpc vdk vddk trim4..trim0 done vdda vss |
+| pixel_col | circuits/pixel_col.sp | vdda vddd vss pd rst rst_n clk vbpc vcpc vdk vddk trim4..trim0 q0..q7 done |
+| dark_source | circuits/dark_source.sp, layout/dark_source.tcl | pd vdk vddk |
+| dark_ref | circuits/dark_ref.sp (schematic, not drawn) | vdk vddk vdda vss |
 
 core brings the reset device's gate (rst_pd) and the latch's reset (rst_latch) out apart, and pixel joins them as rst, so that a DC bench can hold the latch cleared with the reset device off. core labels its inner nets x1, vbp, vcp, out and pdn, which the benches probe. The bias_mirror draws every 0.6/4 um unit (14 reference, 30 base, 1, 2, 4, 8 and 16 trim) in one common-centroid array of five rows with a dummy at each end of every row, each group mirrored about both axes. The layouts are built by `make layout` into build/layout from the kit's Magic device generators. circuits/pixel.sp keeps wire estimates only outside the core (done, stop, clk).
 
@@ -205,6 +207,25 @@ Each drawn column cell passes DRC, LVS and extraction in its own configuration:
 The held vbp leak on the extraction is pessimistic: Magic gives the shorted dummy on vbp the diffusion of the whole net, while the schematic leaks 0.10 pA. column_bias's edge bench also prints the line kick when 64 pixels' switches open (0.15, 1.20 and 1.75 mV at 20 ns, a stretch row of 0.5 mV met only at tt).
 
 The column's rail must stay under 130 Ohm end to end (fed at both ends) for the 2 mV drop: the bench's 2 um Metal2 rail measures 102, 103 and 99 Ohm at tt, ss_cold and ff_hot, and the middle's drop scales with it.
+
+## Dark-current compensation
+
+The bench photodiode's leakage (the kit's dantenna, 32 pA at -20 C, 128 pA at 27 C and 469 pA at 85 C at 1.6 V) adds about 10 % to a code-232 pixel's discharge at ff_hot. Compensation is a column mode of its own: dark_ref at the column's foot holds a shielded reference photodiode at vdda / 2 with a PMOS on vddk, and sets that PMOS's gate vdk, and every pixel's dark_source, a matched PMOS from vddk into pd, copies its current. vdk and vddk are the column's third and fourth lines, and vddk carries only picoamps, so the far pixels' sources do not follow the column's vdda drop. With vdk at vddk the sources are off, which is how every column bench runs them so far.
+
+dark_source (2/6 um, 27.9 um2 drawn with its n-well) is drawn and sits in core_col's free corner, with vdk and vddk on Metal4 across the cell; core_col grew to 1980.5 um2. dark_ref is a schematic (circuits/dark_ref.sp): a tap of rhigh resistors 1.5 % under vdda / 2, an NMOS pair with a gain of 13 to 34 that drives vdk through a PMOS follower, a cascode that caps the reference PMOS's start-up current, a 10 pF MOS capacitor on the cathode for the dominant pole and a 1.8 pF MIM capacitor from vdk to vddk. Its rows are in signoff/compensation.toml and dark_source's in signoff/dark_source.toml, which CI runs with the others. Figures of the clean-clone CI run at commit COMMIT_OF_RUN:
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| Cathode against vdda / 2, 64 dark sources on vdk | 50 mV | -29.3 mV | -31.1 mV | -19.3 mV | schematic |
+| Loop phase margin, opened at vdk | at least 45 deg | 87.4 deg | 88.0 deg | 86.0 deg | schematic |
+| Start-up from a supply ramp, cathode within 5 mV | 20 ms | 4.58 ms | 13.1 ms | 2.17 ms | schematic |
+| dark_ref's current with its tap | 1 uA | 0.47 uA | 0.35 uA | 0.68 uA | schematic |
+| One dark_source device's copy against a pixel diode's leakage at vdda / 2 | 0.9 to 1.0 | 0.983 | 0.978 | 0.994 | schematic |
+| dark_source current change over pd from 0.8 to 2.4 V | 4 % | 0.30 % | 0.38 % | 0.51 % | extracted |
+| dark_source current spread, 30 samples at about 470 pA | 0.04 of the mean | | | 0.027 | extracted |
+| dark_source area | 30 um2 | 27.9 um2 | | | drawn |
+
+The column bench with compensation on, the net dark current of a whole pixel_col, the spread as a code sigma, the lag sweep with compensation and a planted fault are not built yet and are listed in signoff/pending. The figures above do not include the input pair's offset in dark_ref, which no bench simulates yet.
 
 ## Open items
 
