@@ -526,3 +526,29 @@ start the cathode at vdda / 2 and vdk 0.45 V (set point) and 0.40 V (loop)
 below vdda with .nodeset. The loop deck converged at ff_hot only with
 0.40 V, not with 0.35 or 0.50 V. A wrong operating point shows as a set
 point far off or a loop without a crossing, both of which fail their rows.
+
+The kit's dantenna leaks the same at any size
+---------------------------------------------
+
+A planted fault meant to make dark_ref's reference diode a quarter of the
+pixel's (4 x 4 um) left every figure of the set-point deck unchanged: the
+reference drew 130.3 pA at tt at either size. The model's leakage at these
+voltages does not follow the junction's area. Its soft-breakdown term, which
+is nearly all of that leakage, is the likely cause, which was not traced
+further. The compensation therefore cannot be checked against
+a wrong diode size in simulation, and the planted fault is instead a
+supplying PMOS half the length of dark_source's, which halves the copy.
+
+Compensation overshoots the leakage under mismatch at ff_hot
+------------------------------------------------------------
+
+Without mismatch a dark pixel's net current at vdda / 2 is 0.0167, 0.0217
+and 0.0061 of its leakage at tt, ss_cold and ff_hot, inside the 0 to 0.10
+aim. Over 30 mismatch samples at ff_hot, 12 are overcompensated (down to
+-0.071 of the leakage): dark_ref's offset moves every copy of a column by
+16 pA sigma and each pixel's source adds 13 pA sigma, against a nominal
+margin of 3.2 pA. dark_ref's tap, now 1.5 % under vdda / 2, or the copy
+ratio must move the nominal net to about 0.05 of the leakage. This is open.
+Over the swing the source is flat while the leakage changes 3.5 times, so
+a dark pixel at 0.8 V is overcompensated by 0.88 to 0.95 of its leakage and
+one at 2.4 V undercompensated by 0.33 to 0.56.

@@ -224,8 +224,11 @@ dark_source (2/6 um, 27.9 um2 drawn with its n-well) is drawn and sits in core_c
 | dark_source current change over pd from 0.8 to 2.4 V | 4 % | 0.30 % | 0.38 % | 0.51 % | extracted |
 | dark_source current spread, 30 samples at about 470 pA | 0.04 of the mean | | | 0.027 | extracted |
 | dark_source area | 30 um2 | 27.9 um2 | | | drawn |
+| Net dark current of a dark pixel at vdda / 2, leakage less source | 0 to 0.10 of the leakage | 0.0167 | 0.0217 | 0.0061 | extracted core_col, dark_ref schematic |
+| The same over pd from 0.8 to 2.4 V, least and greatest (printed) | | -0.932, 0.453 | -0.880, 0.559 | -0.947, 0.333 | extracted core_col |
+| Code spread at code 232 from dark_ref's and the pixel's mismatch, 30 samples | 1 LSB | | | 0.80 LSB | extracted core_col, dark_ref schematic |
 
-The column bench with compensation on, the net dark current of a whole pixel_col, the spread as a code sigma, the lag sweep with compensation and a planted fault are not built yet and are listed in signoff/pending. The figures above do not include the input pair's offset in dark_ref, which no bench simulates yet.
+Over 30 mismatch samples at ff_hot, 12 dark pixels are overcompensated at vdda / 2 (net current down to -0.071 of the leakage), because the nominal margin of 0.006 is smaller than dark_ref's offset and the sources' spread. That is open in signoff/pending, with the column bench with compensation on and the lag sweep with compensation, which are not built yet. The planted fault dark_ref_supply_unmatched (the reference's PMOS half as long as the pixels') fails the copy-ratio row.
 
 ## Open items
 
