@@ -1,6 +1,10 @@
 * dark_ref_loop: phase margin of the cathode loop opened at vdk
 .include ../circuits/dark_ref.sp
-.options method=gear reltol=1e-4 abstol=1e-16
+* The cathode's conductances are picosiemens, which the default pivot
+* thresholds refuse, so the operating point falls into gmin stepping, where
+* dark_ref has no solution. Lower both thresholds and let the direct
+* solution run long.
+.options method=gear reltol=1e-4 abstol=1e-16 pivtol=1e-20 pivrel=1e-6 itl1=20000
 
 * dark_source device
 .param source_w=2u source_l=6u
@@ -24,7 +28,7 @@ xsense cath vdk pbias vddk 0 dark_ref_sense
 
 * The operating point can settle on a rail without a hint: start the cathode
 * at vdda / 2 and vdk near its V_SG below vddk.
-.nodeset v(cath)={vdd/2} v(vdk)={vdd-0.40} v(vdk_amp)={vdd-0.40}
+.nodeset v(cath)={vdd/2} v(vdk)={vdd-0.45} v(vdk_amp)={vdd-0.45}
 
 .control
 set num_threads=1

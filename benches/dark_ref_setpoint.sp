@@ -1,5 +1,7 @@
 * dark_ref_setpoint: cathode set point, supply current and a pixel's copy of the dark current
-.options method=gear reltol=1e-4 abstol=1e-16
+* The cathode's conductances are picosiemens, which the default pivot
+* thresholds refuse: lower both and let the direct solution run long.
+.options method=gear reltol=1e-4 abstol=1e-16 pivtol=1e-20 pivrel=1e-6 itl1=20000
 
 * dark_source device
 .param source_w=2u source_l=6u

@@ -9,7 +9,7 @@ xamp cath vdk pbias vddk vdda vss dark_ref_amp
 
 .subckt dark_ref_sense cath vdk pbias vddk vss
 xdiode vss cath dantenna w=8u l=8u  ; the pixel's own photodiode, shielded, so its leakage tracks the pixels'
-xsupply drain vdk vddk vddk sg13_hv_pmos w=2u l=6u  ; dark_source's device, so each pixel copies this current
+xsupply drain vdk vddk vddk sg13_hv_pmos w=2.1u l=6u  ; dark_source's device made 5 % wider, so each pixel copies 0.95 of this current and stays under its leakage with mismatch
 
 * Cap the charging current with a cascode. At start-up the supplying PMOS
 * is fully on, and without a limit the cathode runs to the rail, from which
