@@ -522,10 +522,14 @@ dark_ref's operating point needs a hint
 With the supplying PMOS at 2/6 um, the size of dark_source, the set-point
 deck's operating point failed at tt and fell back to a transient that left
 the cathode 1.5 V off, and the loop deck's failed at ff_hot. Both decks now
-start the cathode at vdda / 2 and vdk 0.45 V (set point) and 0.40 V (loop)
-below vdda with .nodeset. The loop deck converged at ff_hot only with
-0.40 V, not with 0.35 or 0.50 V. A wrong operating point shows as a set
-point far off or a loop without a crossing, both of which fail their rows.
+start the cathode at vdda / 2 and vdk 0.45 V below vdda with .nodeset. The
+loop deck still converged at ff_hot only with vdk 0.40 V below vdda, and at
+no corner once the supplying PMOS was widened. The cathode's conductances
+are picosiemens, which ngspice's default pivot thresholds refuse, so the
+decks now set pivtol=1e-20, pivrel=1e-6 and itl1=20000, as the net-current
+deck does, and the loop deck converges at every corner with vdk 0.40 to
+0.50 V below vdda. A wrong operating point shows as a set point far off or
+a loop without a crossing, both of which fail their rows.
 
 The kit's dantenna leaks the same at any size
 ---------------------------------------------
@@ -547,8 +551,13 @@ and 0.0061 of its leakage at tt, ss_cold and ff_hot, inside the 0 to 0.10
 aim. Over 30 mismatch samples at ff_hot, 12 are overcompensated (down to
 -0.071 of the leakage): dark_ref's offset moves every copy of a column by
 16 pA sigma and each pixel's source adds 13 pA sigma, against a nominal
-margin of 3.2 pA. dark_ref's tap, now 1.5 % under vdda / 2, or the copy
-ratio must move the nominal net to about 0.05 of the leakage. This is open.
+margin of 3.2 pA. Moving the cathode further under vdda / 2 would take
+about 70 mV for 5 % less leakage, past the set point's 50 mV, so dark_ref's
+supplying PMOS is now 2.1/6 um against dark_source's 2/6 um, and each copy
+carries 0.94 to 0.95 of the reference's current. The nominal net is then
+0.059, 0.063 and 0.051 of the leakage, and over 30 samples at ff_hot 3 are
+overcompensated (down to -0.021) and one is at 0.110. That stays open: the
+spread of the copies, 0.75 LSB at code 232, is as large as the window.
 Over the swing the source is flat while the leakage changes 3.5 times, so
 a dark pixel at 0.8 V is overcompensated by 0.88 to 0.95 of its leakage and
 one at 2.4 V undercompensated by 0.33 to 0.56.
