@@ -603,7 +603,7 @@ nodes and lines at vdda the lines settle within 0.5 mV in 2.88 us (tt),
 2.91 us (ss_cold) and 2.89 us (ff_hot), from column_bias's own bench on its
 extraction with a 64-pixel gate load.
 
-Figures of the clean-clone CI run at commit 849b21c (signoff/column.toml),
+Figures of the clean-clone CI run at commit 8cb0f8e (signoff/column.toml),
 core_col and column_bias extracted. The column bench draws three whole
 pixel_col at the middle of the column, the far end from both rail feeds, and
 loads the rail and lines with the other 61 pixels in four groups of
@@ -622,9 +622,9 @@ with a clock line.
      - ff_hot
    * - Conversion error of the drawn pixels
      - 2 LSB at tt, 3 LSB
-     - 1.06 LSB
-     - 1.51 LSB
-     - 0.60 LSB
+     - 1.16 LSB
+     - 1.38 LSB
+     - 0.69 LSB
    * - Held vbp against its settled value when the second frame opens
      - 0.5 mV
      - 0.12 mV
@@ -647,8 +647,8 @@ with a clock line.
      - 1.48 mV
    * - Crosstalk of bright against dark neighbours
      - 0.5 mV
-     - 0.011 mV
-     - 0.013 mV
+     - 0.012 mV
+     - 0.012 mV
      - 0.012 mV
    * - Held vbp droop over 25.5 us, codes 0 and 31
      - 0.3 mV at ff_hot
@@ -662,9 +662,9 @@ with a clock line.
      - 2.8 mV
    * - Trip-point sigma after trim, 30 samples, codes found at tt
      - 3 mV (stretch 1.5 mV)
-     - 0.75 mV
-     - 0.81 mV
-     - 0.99 mV
+     - 0.71 mV
+     - 0.78 mV
+     - 0.94 mV
    * - Mean power a pixel with 1/64 of the column, mid-scale
      - 25 uW at tt (stretch 7.5 uW)
      - 7.75 uW (stretch missed)
@@ -674,7 +674,7 @@ with a clock line.
      - 0.5 uA at ff_hot (stretch 0.35 uA)
      -
      -
-     - 0.386 uA
+     - 0.407 uA
 
 The column's rail must stay under 130 Ohm end to end, fed at both ends, for
 the 2 mV drop at the middle; the bench's rail measures 102, 103 and 99 Ohm
@@ -687,11 +687,12 @@ at tt, ss_cold and ff_hot. Each pixel's held trip sits 733.7 mV (code 0),
    * - Area
      - Value
    * - core_col
-     - 1939.5 um2 (54.45 x 35.62 um), against core's 2385.1 um2
+     - 1980.5 um2 (55.60 x 35.62 um) with its dark_source, against core's
+       2385.1 um2
    * - column_bias
      - 6563 um2 (83.2 x 78.9 um), 103 um2 a pixel
    * - Pixel with its share of column_bias
-     - 2042 um2 of core area, against core's 2385 um2
+     - 2083 um2 of core area, against core's 2385 um2
 
 Dark-current compensation
 -------------------------
@@ -700,9 +701,12 @@ Compensation is a column mode of its own, not yet complete. dark_ref at the
 column's foot holds a shielded reference photodiode, the pixel's own 8 x 8 um
 junction, at vdda / 2 with a PMOS on vddk and drives that PMOS's gate, vdk.
 Each pixel's dark_source, a matched PMOS from vddk into pd in its own n-well,
-copies the reference's current. At vdda / 2 one copy is 0.978 to 0.994 of
-a pixel diode's leakage over the corners, so the net current on pd is the
-photocurrent and 0.6 to 2.2 % of the dark current.
+copies 0.94 to 0.95 of the reference's current, its PMOS being 2/6 um
+against the reference's 2.1/6 um. A dark pixel at vdda / 2 is left with 5.1
+to 6.3 % of its leakage over the corners (on the extracted core_col), so the
+net current on pd is the photocurrent and about a twentieth of the dark
+current. With mismatch at ff_hot the copies spread by 0.75 LSB at code 232,
+and 3 of 30 samples are overcompensated, which is still open.
 
 .. list-table::
    :header-rows: 1
@@ -720,7 +724,7 @@ photocurrent and 0.6 to 2.2 % of the dark current.
        foot. It carries only picoamps, so it has no drop along the column.
 
 dark_ref draws 0.35 to 0.68 uA with its resistor tap, and its loop settles
-within 5 mV 2.2 ms (ff_hot) to 13.1 ms (ss_cold) after a supply ramp, so
+within 5 mV 2.2 ms (ff_hot) to 13.2 ms (ss_cold) after a supply ramp, so
 discard the frames of the first 15 ms after power-up when compensation is
 on. The column's conversion with compensation on, the image lag it adds and
 the reset length it needs are not simulated yet. What compensation cannot
@@ -739,7 +743,7 @@ outside this IP. Dark-current compensation is being added as a column mode
 (section Dark-current compensation).
 
 The figures of the sections from Specification to Column mode come from the
-clean-clone CI run at commit 849b21c, with the 1.2/0.45 um reset device and
+clean-clone CI run at commit 8cb0f8e, with the 1.2/0.45 um reset device and
 a 1.2 us reset, unless a row names another run. The sweeps come from the
 commits named in their result files, some of them with the earlier
 0.3/0.45 um reset device and a 200 ns reset. The lag sweep ran on the sources

@@ -217,7 +217,7 @@ Findings on the reset device, the noise estimate and the column mode
        latch never joins the lines.
      - column bench: a pixel at about 1 uA and one at code 15 beside a dim
        pixel, and a frame that starts with their latches still set.
-     - covered in CI (signoff/column.toml), met: the second frame starts with the three drawn pixels' latches set, the dim pixel reads 240 against 238.9 at tt with bright as with dark neighbours, and the column's conversion row holds at every corner (1.06, 1.51 and 0.60 LSB)
+     - covered in CI (signoff/column.toml), met: the second frame starts with the three drawn pixels' latches set, the dim pixel reads 240 against 238.9 at tt with bright as with dark neighbours, and the column's conversion row holds at every corner (1.16, 1.38 and 0.69 LSB)
    * - M3
      - bias_mirror's five gate switches leak 60 to 120 pA onto a held vbp at
        ff_hot, a droop of 3 to 9 mV over 25.5 us.
@@ -247,7 +247,7 @@ Findings on the reset device, the noise estimate and the column mode
        is trimmed out, and vdda enters the rail at both ends (D5).
      - column bench with the rail's resistance: the middle pixel's drop when
        the sample ends and the crosstalk of bright against dark neighbours.
-     - covered in CI, met: the middle pixel's drop is 1.48 to 1.50 mV when the sample ends, the same each frame within 0.03 mV, and the crosstalk 0.011 to 0.013 mV
+     - covered in CI, met: the middle pixel's drop is 1.48 to 1.50 mV when the sample ends, the same each frame within 0.03 mV, and the crosstalk 0.012 mV
 
 Findings on the column's second cut
 -----------------------------------
@@ -286,3 +286,49 @@ Findings on the column's second cut
        middle's drop when each sample ends (column_vdda_drop row); column
        trim on a pixel at the middle with the same rail.
      - covered in CI, met: 1.48 to 1.50 mV at the middle against 2 mV, the column trim runs at the middle on the same rail, and the datasheet states 130 Ohm end to end as the largest rail
+
+Findings on the dark-current compensation
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - Dark sources on the pixel's own vdda lose V_SG where the far end of
+       vdda sits 10 to 20 mV low while the column converts, 1.7 to 3 LSB at
+       code 232 at tt and 5 to 9 LSB at ff_hot, depending on the scene.
+     - high
+     - dark_source and dark_ref's supplying PMOS take source and n-well from
+       vddk, a line of its own that carries only picoamps, and vdk's
+       decoupling sits between vdk and vddk.
+     - column bench with compensation, the far pixel's code with the other
+       pixels tripping early and late.
+     - fix drawn (vddk on Metal4 in core_col), test not built yet (pending)
+   * - D2
+     - A source follower's set point moves one to one with vdda and the
+       process, about 25 % of overcompensation at ff_hot.
+     - high
+     - A differential stage with a gain of 13 to 34 compares the cathode with
+       a resistor tap just under vdda / 2 and drives vdk through a follower;
+       the cathode's 10 pF sets the dominant pole.
+     - dark_ref_setpoint, dark_ref_loop and dark_ref_startup at every corner,
+       and the net current of a dark core_col (signoff/compensation.toml).
+     - covered in CI, met: set point -19 to -31 mV, phase margin 86 to 88
+       degrees, start-up 2.2 to 13.2 ms, net current 0.051 to 0.063 of the
+       leakage; with mismatch 3 of 30 samples at ff_hot are overcompensated
+       (pending)
+   * - D3
+     - A dark pixel rests where its leakage is above the copied mean, so
+       soft resets lift it higher, about 1.6 LSB of lag at ss_cold.
+     - medium
+     - The column's reset length with compensation comes from a lag sweep
+       with compensation on, from an operating point with rst high.
+     - lag sweep with compensation at every corner, a lit frame at code 232.
+     - not built yet (pending)

@@ -19,7 +19,7 @@ The comparator is the simplified design of the published 0.35 um digital pixel, 
 
 ## Results
 
-Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit 849b21c), unless the row names another run. The run (make test 1514 s) ended SIGNOFF PASS for every configuration but the column's, which ended SIGNOFF OPEN with only its held-vbp step row, on signoff/pending, missed. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
+Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit 8cb0f8e), unless the row names another run. The run (make test 1625 s) ended SIGNOFF PASS for every configuration but the column's, which ended SIGNOFF OPEN with only its held-vbp step row, on signoff/pending, missed. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ On a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
     make run     # Python environment, counter views, layouts, one whole-pixel conversion at typical
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run). It runs the pixel's and the column's configurations side by side and the drawn blocks' one after another, and its last run on a clean clone (commit 849b21c) took 25.2 minutes (1514 s) on 8 cores and ended SIGNOFF PASS for every configuration but the column's (SIGNOFF OPEN, section Open items). Longer runs, outside CI, record their results in doc/:
+`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run). It runs the pixel's and the column's configurations side by side and the drawn blocks' one after another, and its last run on a clean clone (commit 8cb0f8e) took 27.1 minutes (1625 s) on 8 cores and ended SIGNOFF PASS for every configuration but the column's (SIGNOFF OPEN, section Open items). Longer runs, outside CI, record their results in doc/:
 
 | Target | Result | Time on 2 cores |
 |---|---|---|
@@ -175,20 +175,20 @@ The column's rows are in signoff/column.toml, which CI runs with the other confi
 
 | Column row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Conversion error of the drawn pixels (codes 1, 15 and about 240) | 2 LSB at tt, 3 LSB at every corner | 1.06 LSB | 1.51 LSB | 0.60 LSB | met |
+| Conversion error of the drawn pixels (codes 1, 15 and about 240) | 2 LSB at tt, 3 LSB at every corner | 1.16 LSB | 1.38 LSB | 0.69 LSB | met |
 | Settling of the held vbp when the second frame's reset opens | 0.5 mV | 0.12 mV | 0.11 mV | 0.11 mV | met |
 | Held vbp 200 ns after rst falls less the line before | 1 mV | 1.18 mV | 0.74 mV | 1.87 mV | missed at tt and ff_hot, pending |
 | Held trip less sampling trip, same slow ramp (stretch) | 2 mV | 0.64 mV | 1.11 mV | 0.57 mV | met |
 | vdda drop at the middle of the column when the sample ends | 2 mV | 1.50 mV | 1.48 mV | 1.48 mV | met |
-| Crosstalk, dim pixel's trip with bright against dark neighbours | 0.5 mV | 0.011 mV | 0.013 mV | 0.012 mV | met |
+| Crosstalk, dim pixel's trip with bright against dark neighbours | 0.5 mV | 0.012 mV | 0.012 mV | 0.012 mV | met |
 | Held vbp droop over a 25.5 us hold, codes 0 and 31 | 0.3 mV at ff_hot | 0.15 mV | 0.12 mV | 0.24 mV | met |
 | Held vcp drift over the same hold | 20 mV | 2.3 mV | 1.9 mV | 2.8 mV | met |
-| Trip-point sigma after trim, a pixel at the middle, 30 samples, codes found at tt on the held trip | 3 mV (stretch 1.5 mV) | 0.75 mV | 0.81 mV | 0.99 mV | met |
-| Trip-point sigma at code 16, same samples | printed | 5.20 mV | 5.20 mV | 5.21 mV | printed |
+| Trip-point sigma after trim, a pixel at the middle, 30 samples, codes found at tt on the held trip | 3 mV (stretch 1.5 mV) | 0.71 mV | 0.78 mV | 0.94 mV | met |
+| Trip-point sigma at code 16, same samples | printed | 5.18 mV | 5.19 mV | 5.20 mV | printed |
 | Mean power a pixel, mid-scale conversion, with 1/64 of the column | 25 uW at tt (stretch 7.5 uW) | 7.75 uW | | | met, stretch missed |
 | The column's share of that power, reference included | 0.5 uW at tt | 0.21 uW | | | met |
-| Current a pixel after the trip, with 1/64 of the column's hold current | 0.5 uA at ff_hot (stretch 0.35 uA) | | | 0.386 uA | met, stretch missed |
-| core_col area (stretch) | 2000 um2 | 1939.5 um2 | | | met |
+| Current a pixel after the trip, with 1/64 of the column's hold current | 0.5 uA at ff_hot (stretch 0.35 uA) | | | 0.407 uA (code 255) | met, stretch missed |
+| core_col area (stretch) | 2000 um2 | 1980.5 um2 | | | met |
 
 The planted fault trim_gate_switch_on_vbp fails the droop row. The column bench also prints the column's share of the power from its own frames (0.20 uW at tt), the sampling and held trips of each drawn pixel, and each frame's figures. The drawn pixels' held trips, which the formula uses, lie 733.7, 810.9 and 777.6 mV at tt for trim codes 0, 31 and 16.
 
@@ -201,7 +201,7 @@ Each drawn column cell passes DRC, LVS and extraction in its own configuration:
 | trim_mirror | 1342.9 um2 (37.70 x 35.62 um) | least step of the output current between codes | at least 18 nA | 35.97 nA | 35.74 nA | 36.11 nA |
 | trim_mirror | | held vcp leak, hold switches open, lines stepped down | at most 1 pA at ff_hot | | | 0.029 pA |
 | trim_mirror | | held vbp leak, same | at most 5 pA at ff_hot | | | 1.63 pA |
-| core_col | 1939.5 um2 (54.45 x 35.62 um) | trim range, code 31 less code 0 | at least 60 mV | 75.10 mV | 70.11 mV | 82.84 mV |
+| core_col | 1980.5 um2 (55.60 x 35.62 um) | trim range, code 31 less code 0 | at least 60 mV | 75.10 mV | 70.11 mV | 82.84 mV |
 | column_bias | 6563 um2 (83.2 x 78.9 um), 103 um2 a pixel | line settling from held nodes and lines at vdda | at most 5 us | 2.88 us | 2.91 us | 2.89 us |
 
 The held vbp leak on the extraction is pessimistic: Magic gives the shorted dummy on vbp the diffusion of the whole net, while the schematic leaks 0.10 pA. column_bias's edge bench also prints the line kick when 64 pixels' switches open (0.15, 1.20 and 1.75 mV at 20 ns, a stretch row of 0.5 mV met only at tt).
@@ -212,24 +212,26 @@ The column's rail must stay under 130 Ohm end to end (fed at both ends) for the 
 
 The bench photodiode's leakage (the kit's dantenna, 32 pA at -20 C, 128 pA at 27 C and 469 pA at 85 C at 1.6 V) adds about 10 % to a code-232 pixel's discharge at ff_hot. Compensation is a column mode of its own: dark_ref at the column's foot holds a shielded reference photodiode at vdda / 2 with a PMOS on vddk, and sets that PMOS's gate vdk, and every pixel's dark_source, a matched PMOS from vddk into pd, copies its current. vdk and vddk are the column's third and fourth lines, and vddk carries only picoamps, so the far pixels' sources do not follow the column's vdda drop. With vdk at vddk the sources are off, which is how every column bench runs them so far.
 
-dark_source (2/6 um, 27.9 um2 drawn with its n-well) is drawn and sits in core_col's free corner, with vdk and vddk on Metal4 across the cell; core_col grew to 1980.5 um2. dark_ref is a schematic (circuits/dark_ref.sp): a tap of rhigh resistors 1.5 % under vdda / 2, an NMOS pair with a gain of 13 to 34 that drives vdk through a PMOS follower, a cascode that caps the reference PMOS's start-up current, a 10 pF MOS capacitor on the cathode for the dominant pole and a 1.8 pF MIM capacitor from vdk to vddk. Its rows are in signoff/compensation.toml and dark_source's in signoff/dark_source.toml, which CI runs with the others. Figures of the clean-clone CI run at commit COMMIT_OF_RUN:
+dark_source (2/6 um, 27.9 um2 drawn with its n-well) is drawn and sits in core_col's free corner, with vdk and vddk on Metal4 across the cell; core_col grew to 1980.5 um2. dark_ref is a schematic (circuits/dark_ref.sp): a tap of rhigh resistors 1.5 % under vdda / 2, an NMOS pair with a gain of 13 to 34 that drives vdk through a PMOS follower, a cascode that caps the reference PMOS's start-up current, a 10 pF MOS capacitor on the cathode for the dominant pole and a 1.8 pF MIM capacitor from vdk to vddk. Its rows are in signoff/compensation.toml and dark_source's in signoff/dark_source.toml, which CI runs with the others. Figures of the clean-clone CI run named in Results:
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Cathode against vdda / 2, 64 dark sources on vdk | 50 mV | -29.3 mV | -31.1 mV | -19.3 mV | schematic |
+| Cathode against vdda / 2, 64 dark sources on vdk | 50 mV | -29.2 mV | -31.1 mV | -19.2 mV | schematic |
 | Loop phase margin, opened at vdk | at least 45 deg | 87.4 deg | 88.0 deg | 86.0 deg | schematic |
-| Start-up from a supply ramp, cathode within 5 mV | 20 ms | 4.58 ms | 13.1 ms | 2.17 ms | schematic |
+| Start-up from a supply ramp, cathode within 5 mV | 20 ms | 4.60 ms | 13.2 ms | 2.17 ms | schematic |
 | dark_ref's current with its tap | 1 uA | 0.47 uA | 0.35 uA | 0.68 uA | schematic |
-| One dark_source device's copy against a pixel diode's leakage at vdda / 2 | 0.9 to 1.0 | 0.983 | 0.978 | 0.994 | schematic |
+| One dark_source device's copy against a pixel diode's leakage at vdda / 2 | 0.9 to 1.0 | 0.941 | 0.937 | 0.949 | schematic |
 | dark_source current change over pd from 0.8 to 2.4 V | 4 % | 0.30 % | 0.38 % | 0.51 % | extracted |
 | dark_source current spread, 30 samples at about 470 pA | 0.04 of the mean | | | 0.027 | extracted |
 | dark_source area | 30 um2 | 27.9 um2 | | | drawn |
-| Net dark current of a dark pixel at vdda / 2, leakage less source | 0 to 0.10 of the leakage | 0.0167 | 0.0217 | 0.0061 | extracted core_col, dark_ref schematic |
-| The same over pd from 0.8 to 2.4 V, least and greatest (printed) | | -0.932, 0.453 | -0.880, 0.559 | -0.947, 0.333 | extracted core_col |
-| Code spread at code 232 from dark_ref's and the pixel's mismatch, 30 samples | 1 LSB | | | 0.80 LSB | extracted core_col, dark_ref schematic |
+| Net dark current of a dark pixel at vdda / 2, leakage less source | 0 to 0.10 of the leakage | 0.059 | 0.063 | 0.051 | extracted core_col, dark_ref schematic |
+| The same over pd from 0.8 to 2.4 V, least and greatest (printed) | | -0.848, 0.477 | -0.802, 0.577 | -0.859, 0.363 | extracted core_col |
+| Code spread at code 232 from dark_ref's and the pixel's mismatch, 30 samples | 1 LSB | | | 0.75 LSB | extracted core_col, dark_ref schematic |
 
-Over 30 mismatch samples at ff_hot, 12 dark pixels are overcompensated at vdda / 2 (net current down to -0.071 of the leakage), because the nominal margin of 0.006 is smaller than dark_ref's offset and the sources' spread. That is open in signoff/pending, with the column bench with compensation on and the lag sweep with compensation, which are not built yet. The planted fault dark_ref_supply_unmatched (the reference's PMOS half as long as the pixels') fails the copy-ratio row.
+dark_ref's supplying PMOS is 2.1/6 um against dark_source's 2/6 um, so each pixel copies 0.94 to 0.95 of the reference. Over 30 mismatch samples at ff_hot, 3 dark pixels are still overcompensated at vdda / 2 (net current down to -0.021 of the leakage) and one sits at 0.110, because dark_ref's offset and the sources' spread are as wide as the 0 to 0.10 window. That is open in signoff/pending, with the column bench with compensation on and the lag sweep with compensation, which are not built yet. The planted fault dark_ref_supply_unmatched (the reference's PMOS half as long as the pixels') fails the copy-ratio row.
 
 ## Open items
 
-signoff/pending, which CI prints, holds one row: the column's held vbp step, missed at tt and ff_hot after four recorded attempts (section Column mode). The V_PD0 spread of the widened reset device is 7.08 mV sigma over 30 samples at tt against the 7 mV target (a stretch row, printed), while the mid-scale code spread it sets is 0.54 LSB against 1 LSB. The run took 25.2 minutes on 8 cores. Under its load, ten sign-off jobs on 8 cores, the column bench took 4.2, 9.8 and 2.7 minutes at tt, ss_cold and ff_hot, and the column's power and idle decks 13.0 and 13.9 minutes, over the 10 minutes a corner that the column's benches should keep. On a core of their own the two decks take 7.4 and 7.8 minutes and the column bench at ss_cold 5.4 minutes; most of their time goes into the counter's gate netlist at every clock edge.
+signoff/pending, which CI prints, holds one row that signoff judges: the column's held vbp step, missed at tt and ff_hot after four recorded attempts (section Column mode). Its other entries are the compensation's: the overcompensation of some dark pixels under mismatch at ff_hot after two recorded attempts, and the column bench with compensation on and the lag sweep with compensation, which are not built yet (section Dark-current compensation). The V_PD0 spread of the widened reset device is 7.08 mV sigma over 30 samples at tt against the 7 mV target (a stretch row, printed), while the mid-scale code spread it sets is 0.54 LSB against 1 LSB.
+
+The last CI run took 27.1 minutes on 8 cores, with twelve configurations. Under its load the column bench took 5.1, 9.8 and 2.5 minutes at tt, ss_cold and ff_hot, and the column's power and idle decks 14.0 and 15.2 minutes, over the 10 minutes a corner that the column's benches should keep. On a core of their own the two decks take 7.4 and 7.8 minutes and the column bench at ss_cold 5.4 minutes; most of their time goes into the counter's gate netlist at every clock edge.
