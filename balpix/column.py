@@ -131,6 +131,17 @@ def merge_parallel(netlist_text):
     return "\n".join(merged) + "\n"
 
 
+def joined_netlist(corner, header_text, bench):
+    """The sign-off netlist with its parallel fingers joined, written into the run
+    folder as merged.spice; its path and text. Joining holds only without mismatch."""
+    if re.search(r"_mismatch\b", header_text):
+        raise MeasurementError(f"the {bench} joins parallel devices and cannot run a mismatch sample")
+    text = merge_parallel(corner.netlist.read_text())
+    path = Path(corner.folder) / "merged.spice"
+    path.write_text(text)
+    return path, text
+
+
 def subcircuits(text):
     """Subcircuit names defined in a netlist text, lower case."""
     return {line.split()[1].lower() for line in text.splitlines()

@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +14,7 @@ from balpix.column import (HOLD_START, MAX_STEPS, PIXELS, RAMP_SPAN, RAMP_START,
                            RAMP_STEPS, REFERENCE_CURRENT, RESET_LENGTH, STEP_DELAY, Drawn,
                            LoadGroup, column_deck, column_probes, column_trip_deck, counter_copies,
                            excursion, held_columns, held_offset, held_step, held_trip_deck,
-                           light_off_time, merge_parallel, pixel_copies, run_stepped, settle_time,
+                           joined_netlist, light_off_time, pixel_copies, run_stepped, settle_time,
                            trip_level, window_mean, worst)
 from balpix.decks import CLOCK_PERIOD
 from balpix.measure import (binary_code, crossing_time, formula_code, mean_along,
@@ -157,11 +156,8 @@ def main():
     header = corner.header.read_text()
     write_spiceinit(corner.folder)
 
-    # Join the drawn arrays' parallel fingers, which holds only without mismatch
-    if re.search(r"_mismatch\b", header):
-        raise MeasurementError("the column bench joins parallel devices and cannot run a mismatch sample")
-    netlist = corner.folder / "merged.spice"
-    netlist.write_text(merge_parallel(corner.netlist.read_text()))
+    # Join the drawn arrays' parallel fingers
+    netlist, _ = joined_netlist(corner, header, "column bench")
     corner = replace(corner, netlist=netlist)
     vdd = corner.vdd
     print(f"column at {corner.name}, reset {RESET_LENGTH * 1e6:.1f} us, {WORKERS} workers",

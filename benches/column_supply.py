@@ -8,7 +8,7 @@ from pathlib import Path
 
 from balpix import MeasurementError
 from balpix.bench import corner_from_environment, run_ngspice, write_spiceinit
-from balpix.column import instantiated, kit_cells, merge_parallel, subcircuits, supply_deck
+from balpix.column import instantiated, joined_netlist, kit_cells, subcircuits, supply_deck
 from balpix.decks import ROOT
 
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -27,16 +27,11 @@ def main():
         raise SystemExit("usage: column_supply.py DECK")
     deck_path = ROOT / sys.argv[1]
     corner = corner_from_environment()
-    header = corner.header.read_text()
     folder = corner.folder
     write_spiceinit(folder)
 
-    # Join the drawn arrays' parallel fingers, which holds only without mismatch
-    if re.search(r"_mismatch\b", header):
-        raise MeasurementError("the supply bench joins parallel devices and cannot run a mismatch sample")
-    netlist_text = merge_parallel(corner.netlist.read_text())
-    netlist = folder / "merged.spice"
-    netlist.write_text(netlist_text)
+    # Join the drawn arrays' parallel fingers
+    netlist, netlist_text = joined_netlist(corner, corner.header.read_text(), "supply bench")
 
     # Kit cells that the counter uses and the netlist does not hold
     counter = ROOT / "build/counter_gates.sp"

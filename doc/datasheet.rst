@@ -723,6 +723,9 @@ and 3 of 30 samples are overcompensated, which is still open.
      - Source and n-well of every dark source, fed from vdda at the column's
        foot. It carries only picoamps, so it has no drop along the column.
 
+The figures of this section come from the clean-clone CI run at commit
+8cb0f8e (signoff/compensation.toml), dark_ref as a schematic and core_col
+with its dark_source extracted.
 dark_ref draws 0.35 to 0.68 uA with its resistor tap, and its loop settles
 within 5 mV 2.2 ms (ff_hot) to 13.2 ms (ss_cold) after a supply ramp, so
 discard the frames of the first 15 ms after power-up when compensation is

@@ -161,13 +161,18 @@ def test_load_scales_with_its_pixels():
     assert "xoff vcp pdn_b pdn vdda sg13_hv_pmos w=4.5u ng=15 l=0.4u" in text
 
 
-def test_counter_copies_rename_every_model(tmp_path, monkeypatch):
+def counter_project(tmp_path, monkeypatch, edit=lambda text: text):
+    """A project root in tmp_path with a stand-in library and the counter netlist after edit."""
     (tmp_path / "build").mkdir()
     (tmp_path / "build/counter_cosim.so").write_bytes(b"library")
     (tmp_path / "circuits").mkdir()
     source = (column.ROOT / "circuits/counter_cosim.sp").read_text()
-    (tmp_path / "circuits/counter_cosim.sp").write_text(source)
+    (tmp_path / "circuits/counter_cosim.sp").write_text(edit(source))
     monkeypatch.setattr(column, "ROOT", tmp_path)
+
+
+def test_counter_copies_rename_every_model(tmp_path, monkeypatch):
+    counter_project(tmp_path, monkeypatch)
     text = column.counter_copies(tmp_path, 2).read_text()
     assert ".subckt counter_2 " in text and ".ends counter_2" in text
     assert f'simulation="{tmp_path}/counter_2.so" irreversible=2' in text
@@ -179,23 +184,13 @@ def test_counter_copies_rename_every_model(tmp_path, monkeypatch):
 
 
 def test_counter_copies_refuse_an_unknown_counter(tmp_path, monkeypatch):
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build/counter_cosim.so").write_bytes(b"library")
-    (tmp_path / "circuits").mkdir()
-    source = (column.ROOT / "circuits/counter_cosim.sp").read_text()
-    (tmp_path / "circuits/counter_cosim.sp").write_text(source.replace(" logic\n", " logic2\n"))
-    monkeypatch.setattr(column, "ROOT", tmp_path)
+    counter_project(tmp_path, monkeypatch, lambda text: text.replace(" logic\n", " logic2\n"))
     with pytest.raises(MeasurementError):
         column.counter_copies(tmp_path, 1)
 
 
 def test_counter_copies_refuse_a_counter_without_a_sensed_clock(tmp_path, monkeypatch):
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build/counter_cosim.so").write_bytes(b"library")
-    (tmp_path / "circuits").mkdir()
-    source = (column.ROOT / "circuits/counter_cosim.sp").read_text()
-    (tmp_path / "circuits/counter_cosim.sp").write_text(source.replace("%vd(clk half) ", ""))
-    monkeypatch.setattr(column, "ROOT", tmp_path)
+    counter_project(tmp_path, monkeypatch, lambda text: text.replace("%vd(clk half) ", ""))
     with pytest.raises(MeasurementError, match="senses clk"):
         column.counter_copies(tmp_path, 1)
 
@@ -375,3 +370,26 @@ def test_supply_deck_refuses_other_includes():
         column.supply_deck(SUPPLY_DECK.replace("counter_gates", "counter_cosim"), ["h"])
     with pytest.raises(MeasurementError):
         column.supply_deck(SUPPLY_DECK.replace("* column_idle", "vx a 0 1 *"), ["h"])
+
+
+class RunCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+
+
+def test_joined_netlist_writes_the_merged_copy(tmp_path):
+    corner = RunCorner(tmp_path)
+    corner.netlist.write_text(".subckt a x\nX0 x x 0 0 sg13_hv_nmos w=1u l=1u\n"
+                              "X1 x x 0 0 sg13_hv_nmos w=1u l=1u\n.ends a\n")
+    path, text = column.joined_netlist(corner, ".lib cornerMOShv.lib mos_tt\n", "column bench")
+    assert path == tmp_path / "merged.spice" and path.read_text() == text
+    assert "X0 x x 0 0 sg13_hv_nmos w=1u l=1u m=2" in text and "X1" not in text
+
+
+def test_joined_netlist_refuses_a_mismatch_sample(tmp_path):
+    corner = RunCorner(tmp_path)
+    corner.netlist.write_text(".subckt a x\n.ends a\n")
+    with pytest.raises(MeasurementError, match="supply bench"):
+        column.joined_netlist(corner, ".lib cornerMOShv.lib mos_tt_mismatch\n", "supply bench")
+    assert not (tmp_path / "merged.spice").exists()
