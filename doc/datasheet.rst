@@ -114,6 +114,8 @@ two clock periods after done until the next reset.
      - 10 MHz, 50 % duty cycle
    * - Reset length (rst high)
      - 1.2 us, which holds the image lag to 0.53 LSB at code 128 at ss_cold
+       with the bench photodiode, whose leakage pulls a dark pixel down
+       between resets (section Linearity, lag and trim steps)
    * - Opening of reset
      - on a rising clk edge
    * - Release of rst_n
@@ -381,9 +383,11 @@ recorded in doc/ with the commit that made them.
      - best-fit INL 0.50 LSB, code less formula 0.02 to 1.12 LSB
      - extracted core at tt (doc/linearity_results.rst)
    * - ``make lag``: a lit frame (code 128) after a dark frame and after a
-       bright one (code 24), and a dark frame after each
-     - code moves by 1 LSB at tt, 3 LSB at ss_cold, 0 at ff_hot. V_PD0 moves
-       by 3.2, 20.4 and 0.9 mV (lit) and 5.0, 27.1 and 1.2 mV (dark)
+       bright one (code 24), and a dark frame after each, at reset lengths of
+       200 to 1500 ns, with the bench photodiode
+     - with the 1.2 us reset, the code moves by 0 LSB at every corner. V_PD0
+       moves by 0.02, 4.96 and 0.02 mV (lit) and 2.4, 50.5 and 0.08 mV (dark)
+       at tt, ss_cold and ff_hot
      - extracted core at each corner (doc/lag_results.rst)
    * - ``make trim-steps``: every trim code at every corner, no mismatch
      - monotonic, steps 1.86 to 3.37 mV, range 70 to 83 mV
@@ -392,10 +396,17 @@ recorded in doc/ with the commit that made them.
      - only n or n + 1 at codes 127 and 128
      - counter gate netlist at ss_cold and ff_hot (doc/stop_edge.rst)
 
-Image lag is largest at ss_cold, where the reset device is slowest: a lit
-frame after a bright one starts 20 mV lower than after a dark one, and
-reads 3 LSB lower at code 131. A longer reset should reduce it, which was
-not simulated.
+Image lag is largest at ss_cold, where the reset device is slowest. The
+sweep ran at reset lengths of 200, 400, 600, 800, 1000, 1200 and 1500 ns.
+With the 1.2 us reset, a lit frame after a bright one starts 4.96 mV
+(0.53 LSB) lower than after a dark one, and both read 133. With a 200 ns
+reset it starts 80.4 mV lower and reads 9 LSB lower. These figures hold only
+with the bench photodiode, whose leakage pulls a dark pixel down between
+resets. A photodiode that leaks less than the bench model, as a real one
+does, leaves a pixel that has been dark for many frames higher at its next
+reset. Its first lit frame then reads a higher code and misses the 1 LSB
+target at tt and ss_cold with the 1.2 us reset. No bench of this project runs
+such a photodiode.
 
 .. image:: code_against_current.png
 
@@ -749,8 +760,8 @@ The figures of the sections from Specification to Column mode come from the
 clean-clone CI run at commit 8cb0f8e, with the 1.2/0.45 um reset device and
 a 1.2 us reset, unless a row names another run. The sweeps come from the
 commits named in their result files, some of them with the earlier
-0.3/0.45 um reset device and a 200 ns reset. The lag sweep ran on the sources
-committed as d065695, before that commit, so its files name 68adc12 with
-uncommitted changes. The plots are made
+0.3/0.45 um reset device and a 200 ns reset. The lag sweep's files name
+d065695 with uncommitted changes, and fea3591, which recorded them, changes
+only files in doc/. The plots are made
 by ``make plots`` (doc/plot_datasheet.py) from doc/data, whose files name the
 run that made them.

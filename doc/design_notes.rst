@@ -290,9 +290,9 @@ from a supply ramp gave 1.4 mV at 800 ns, because the ramp's single reset
 left the dark pixel lower than a long dark history does, and the hand
 estimate of 0.6 to 0.8 us was fitted to that case. The reset is now 1.2 us in
 every bench that runs a frame, which leaves 0.53 LSB at ss_cold and under
-0.01 LSB at tt and ff_hot. The reset_level row of signoff/pd_reset.toml
-follows the better device up to 2.0 V, and the long-device fault still fails
-it (1.908 V at ss_cold).
+0.01 LSB at tt and ff_hot with the bench photodiode. The reset_level row of
+signoff/pd_reset.toml follows the better device up to 2.0 V, and the
+long-device fault still fails it (1.908 V at ss_cold).
 
 The widened reset device stalled the supply ramp
 ------------------------------------------------

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 specification and the plan, and the change to a ripple counter and a drawn
 core was reviewed again by one reviewer who also saw the first-cut circuits.
-Each finding below came with a failing case worked by hand, and each has the
-test or run that now covers it. Status is that of the runs at the corners tt,
-ss_cold and ff_hot, with the core extracted from its layout.
+Each finding below came with a failing case, worked by hand for all but M6,
+which came with a run of the whole pixel, and each but M6 has the test or run
+that now covers it. Status is that of the runs at the corners tt, ss_cold and
+ff_hot, with the core extracted from its layout.
 
 Findings on the first plan
 --------------------------
@@ -206,7 +207,8 @@ Findings on the reset device, the noise estimate and the column mode
        the datasheet's pin timing.
      - ``make lag`` at every corner over reset lengths of 200 to 1500 ns
        (doc/lag_results.rst).
-     - covered, met (0.53 LSB at ss_cold, 0.00 at tt and ff_hot)
+     - covered, met with the bench photodiode only (0.53 LSB at ss_cold,
+       0.00 at tt and ff_hot)
    * - M2
      - A highlight that trips inside the sample window, or a pixel whose
        latch is still set, pulls vcpc to vdda through its power-down pull-up
@@ -248,6 +250,13 @@ Findings on the reset device, the noise estimate and the column mode
      - column bench with the rail's resistance: the middle pixel's drop when
        the sample ends and the crosstalk of bright against dark neighbours.
      - covered in CI, met: the middle pixel's drop is 1.48 to 1.50 mV when the sample ends, the same each frame within 0.03 mV, and the crosstalk 0.012 mV
+   * - M6
+     - A photodiode leaking less than the bench model leaves a long-dark pixel
+       higher at reset, and its first lit frame reads high.
+     - medium
+     - Lag stated for the bench photodiode only.
+     - No bench runs such a photodiode.
+     - open
 
 Findings on the column's second cut
 -----------------------------------

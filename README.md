@@ -35,7 +35,7 @@ Every figure comes from the last clean-clone CI run (`signoff run` on each confi
 | Mid-scale code sigma, 30 samples (stretch) | 1 LSB at tt (target 0.7 LSB) | 0.54 LSB | | | model fed each sample's reset level and trimmed trip point | stretch, met |
 | V_PD0 sigma of the same samples (stretch) | target 7 mV | 7.08 mV | | | extracted core | stretch, missed |
 | Temporal noise, code sigma at codes 24, 128 and 232 (estimate from .noise) | printed | 0.030, 0.160, 0.289 LSB | 0.035, 0.188, 0.340 LSB | 0.026, 0.140, 0.254 LSB | .noise of the extracted core, kT/2C and shot noise | printed |
-| Image lag at code 128, lit frame after a bright and after a dark one, 1.2 us reset | target 1 LSB | 0.00 LSB | 0.53 LSB | 0.00 LSB | extracted core, `make lag` (doc/lag_results.rst) | met |
+| Image lag at code 128, lit frame after a bright and after a dark one, 1.2 us reset, with the bench photodiode, whose leakage pulls a dark pixel down between resets | target 1 LSB | 0.00 LSB | 0.53 LSB | 0.00 LSB | extracted core, `make lag` (doc/lag_results.rst) | met with the bench photodiode only |
 | Counter bench around the model | 0 failures | 0 of 3617 checks | | | model and counter RTL in Verilator | met |
 | Reset test, unknown outputs | 0 bits | 0 (RTL and gate netlist) | | | Icarus | met |
 | Routed counter: violations, setup and hold slack at the slow and fast Liberty corners, 5 % derate | 0, not negative | 0, 46.67 ns, 0.0105 ns | | | stock OpenROAD flow, routed with parasitics | met |
