@@ -114,8 +114,7 @@ two clock periods after done until the next reset.
      - 10 MHz, 50 % duty cycle
    * - Reset length (rst high)
      - 1.2 us, which holds the image lag to 0.53 LSB at code 128 at ss_cold
-       with the bench photodiode, whose leakage pulls a dark pixel down
-       between resets (section Linearity, lag and trim steps)
+       with the bench photodiode only (section Linearity, lag and trim steps)
    * - Opening of reset
      - on a rising clk edge
    * - Release of rst_n
