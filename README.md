@@ -19,7 +19,7 @@ The comparator is the simplified design of the published 0.35 um digital pixel, 
 
 ## Results
 
-Every figure comes from the last clean-clone CI run (`signoff run` on each configuration in signoff/, commit 8cb0f8e), unless the row names another run. The run (make test 1625 s) ended SIGNOFF PASS for every configuration but the column's, which ended SIGNOFF OPEN with only its held-vbp step row, on signoff/pending, missed. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
+Every figure comes from the clean-clone CI run of commit 8cb0f8e (`signoff run` on each configuration in signoff/), unless the row names another run. The run (make test 1625 s) ended SIGNOFF PASS for every configuration but the column's, which ended SIGNOFF OPEN with only its held-vbp step row, on signoff/pending, missed. The last clean-clone run, of commit a51ba16 (make test 1887 s), gave the same figures in the balpix, column and compensation configurations and the same sign-off results. The core is simulated as its flat Magic extraction, wires included. The level shifter is a schematic, and the counter runs through d_cosim (conversion) or as its sg13g2 gate netlist on the kit's transistors (power and idle). signoff words such runs "on the schematic" because the level shifter is one.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ On a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
     make run     # Python environment, counter views, layouts, one whole-pixel conversion at typical
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run). It runs the pixel's and the column's configurations side by side and the drawn blocks' one after another, and its last run on a clean clone (commit 8cb0f8e) took 27.1 minutes (1625 s) on 8 cores and ended SIGNOFF PASS for every configuration but the column's (SIGNOFF OPEN, section Open items). Longer runs, outside CI, record their results in doc/:
+`make run` prints each code with its formula value, V_PD0 and delay. `make test` is what CI runs (.ci/run). It runs the pixel's and the column's configurations side by side and the drawn blocks' one after another, and its last run on a clean clone (commit a51ba16) took 31.5 minutes (1887 s) on 8 cores, over the 30 minutes it should keep (section Open items), and ended SIGNOFF PASS for every configuration but the column's (SIGNOFF OPEN, section Open items). Longer runs, outside CI, record their results in doc/:
 
 | Target | Result | Time on 2 cores |
 |---|---|---|
@@ -234,4 +234,4 @@ dark_ref's supplying PMOS is 2.1/6 um against dark_source's 2/6 um, so each pixe
 
 signoff/pending, which CI prints, holds one row that signoff judges: the column's held vbp step, missed at tt and ff_hot after four recorded attempts (section Column mode). Its other entries are the compensation's: the overcompensation of some dark pixels under mismatch at ff_hot after two recorded attempts, and the column bench with compensation on and the lag sweep with compensation, which are not built yet (section Dark-current compensation). The V_PD0 spread of the widened reset device is 7.08 mV sigma over 30 samples at tt against the 7 mV target (a stretch row, printed), while the mid-scale code spread it sets is 0.54 LSB against 1 LSB.
 
-The last CI run took 27.1 minutes on 8 cores, with twelve configurations. Under its load the column bench took 5.1, 9.8 and 2.5 minutes at tt, ss_cold and ff_hot, and the column's power and idle decks 14.0 and 15.2 minutes, over the 10 minutes a corner that the column's benches should keep. On a core of their own the two decks take 7.4 and 7.8 minutes and the column bench at ss_cold 5.4 minutes; most of their time goes into the counter's gate netlist at every clock edge.
+The last CI run, of a51ba16, took 31.5 minutes on 8 cores with twelve configurations, over the 30 minutes that CI should keep. The run of 8cb0f8e, with the same benches, took 27.1 minutes. The pixel's configuration sets the time, because its spec rows (1560 s in the last run) follow the unit tests and run beside the column's at four jobs each, while the other configurations run one after another at two jobs beside them. In the run of 8cb0f8e, under its load, the column bench took 5.1, 9.8 and 2.5 minutes at tt, ss_cold and ff_hot, and the column's power and idle decks 14.0 and 15.2 minutes, over the 10 minutes a corner that the column's benches should keep. On a core of their own the two decks take 7.4 and 7.8 minutes and the column bench at ss_cold 5.4 minutes; most of their time goes into the counter's gate netlist at every clock edge.
